@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Figures of the whole-converter benches"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import adc  # noqa: E402
+from measure.spectrum import SpectrumError, sndr_db  # noqa: E402
+import adc_plan  # noqa: E402
+
+INPUT_TOLERANCE = 1e-6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise adc.WaveformError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise adc.WaveformError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def dc_figures(table, vdd):
+    period = adc.clock_period(table, vdd)
+    record = adc.read_conversions(table, vdd, period)
+    conversions = record.conversions
+    plan = adc_plan.sequence()
+    print(f"read {len(conversions)} conversions against {len(plan)} planned")
+    if len(conversions) < len(plan):
+        raise adc.WaveformError("fewer conversions than planned inputs")
+
+    # Pair conversions with the plan in order
+    first = adc.match_inputs(conversions, [adc_plan.FIRST_INPUT], INPUT_TOLERANCE)
+    scan = adc.match_inputs(conversions, adc_plan.OFFSET_SCAN, INPUT_TOLERANCE)
+    dc = adc.match_inputs(conversions, adc_plan.DC_INPUTS, INPUT_TOLERANCE)
+    centres = adc.match_inputs(conversions, adc_plan.BAND_CENTRES, INPUT_TOLERANCE)
+    if conversions[0] is not first[0]:
+        raise adc.WaveformError("the first conversion after enable did not sample the first input")
+
+    # Offset from the middle band's edges
+    offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan])
+    print(f"offset {offset * 1e3:.3f} mV, middle band half-width {half_width * 1e3:.3f} mV")
+
+    # Errors after the offset is removed
+    dc_errors = adc.code_errors(first + dc, offset)
+    centre_errors = adc.code_errors(centres, offset)
+    for conv, error in zip(first + dc + centres, dc_errors + centre_errors):
+        print(f"  input {conv.vdiff * 1e3:10.4f} mV  code {conv.code:3d}  error {error:+d}")
+    undecided, edges = adc.count_undecided(table, vdd)
+    print(f"{edges} sampling edges in comparison cycles")
+
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"code_error = {adc.worst_magnitude(dc_errors)}")
+    print(f"first_error = {abs(dc_errors[0])}")
+    print(f"band_errors = {sum(1 for e in centre_errors if e != 0)}")
+    print(f"eoc_errors = {record.eoc_errors}")
+    print(f"undecided_edges = {undecided}")
+
+
+def sine_figures(table, vdd, count):
+    period = adc.clock_period(table, vdd)
+    record = adc.read_conversions(table, vdd, period)
+    conversions = record.conversions[-count:]
+    if len(conversions) < count:
+        raise adc.WaveformError(f"only {len(conversions)} conversions, {count} needed")
+    codes = [c.code for c in conversions]
+    result = sndr_db(codes)
+    print(f"codes {' '.join(str(c) for c in codes)}")
+    print(f"sndr_db = {result:.3f}")
+    print(f"eoc_errors = {record.eoc_errors}")
+
+
+MODE_INPUTS = [0.3, 0.0103, -0.5]
+
+
+def mode_figures(table, vdd):
+    period = adc.clock_period(table, vdd)
+    record = adc.read_conversions(table, vdd, period)
+    time = adc.signal(table, "time")
+    disable = adc.crossings(time, adc.signal(table, "en"), vdd / 2, rising=False)
+    if len(disable) != 1:
+        raise adc.WaveformError("the enable pin must fall exactly once")
+
+    # The frame in flight when en falls still ends with eoc; nothing may follow it
+    late = [c for c in record.conversions if c.eoc_time > disable[0] + adc.FRAME_CLOCKS * period]
+    converted = [c for c in record.conversions if c not in late]
+    matched = adc.match_inputs(converted, MODE_INPUTS, INPUT_TOLERANCE)
+    errors = adc.code_errors(matched, 0.0)
+    for conv, error in zip(matched, errors):
+        print(f"  input {conv.vdiff * 1e3:10.4f} mV  code {conv.code:3d}  error {error:+d}")
+    print(f"inflight_error = {adc.worst_magnitude(errors)}")
+    print(f"eoc_after_disable = {len(late)}")
+    print(f"eoc_errors = {record.eoc_errors}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["dc", "sine", "mode"])
+    parser.add_argument("--file", help="waveform file in the run folder")
+    parser.add_argument("--count", type=int, default=32, help="conversions in the sine record")
+    args = parser.parse_args()
+    try:
+        vdd = supply()
+        name = args.file or f"adc_{args.mode}.txt"
+        table = adc.load_table(run_folder() / name)
+        if args.mode == "dc":
+            dc_figures(table, vdd)
+        elif args.mode == "sine":
+            sine_figures(table, vdd, args.count)
+        else:
+            mode_figures(table, vdd)
+    except (adc.WaveformError, SpectrumError, ValueError) as error:
+        print(f"adc_post failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

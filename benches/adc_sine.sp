@@ -1,0 +1,45 @@
+* AMBIT whole converter, near-Nyquist sine
+
+.include ../circuit/ambit.spice
+.include seq_params.inc
+
+* supplies and reference
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvdds vdds_src 0 {vdd}
+rvdds vdds_src vdds 1
+vvref vref_src 0 1.2
+rvref vref_src vref 10
+
+* Coherent tone: 15 cycles in 32 conversions at 10 MS/s, 1.08 V peak differential
+vinp_src inp 0 sin(0.9 0.54 4.6875meg 0 0 0)
+vinn_src inn 0 sin(0.9 -0.54 4.6875meg 0 0 0)
+rinp inp vinp 1k
+rinn inn vinn 1k
+
+* clock, enable and trim pins
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 40n 0 40.1n {vdd})
+ren en_src en 1k
+.include trim_pins.inc
+
+xadc vinp vinn vref clk en t4 t3 t2 t1 t0
++ code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd 0 vdds ambit
+.option interp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(xadc.dp) v(xadc.dn) v(xadc.md) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd_src) i(vvdd) i(vvref)
+tran 50p 3.6u
+
+* power from supply and reference over the last 32 frames
+let psupply = -v(vdd_src) * i(vvdd) - 1.2 * i(vvref)
+meas tran pavg avg psupply from=0.4u to=3.6u
+let power_uw = pavg * 1e6
+print power_uw
+wrdata adc_sine.txt v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(xadc.dp) v(xadc.dn) v(xadc.md) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

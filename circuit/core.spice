@@ -1,0 +1,12 @@
+* AMBIT core
+
+.include comparator.spice
+.include detector.spice
+.include delayline.spice
+
+.subckt core inp inn clkc t4 t3 t2 t1 t0 en vref dp dn md vdd vss
+xcmp inp inn clkc outp outn vdd vss comparator
+xdet outp outn dl clkc dp dn md vdd vss detector
+xdly clkc t4 t3 t2 t1 t0 en vref dl vdd vss delayline
+cwdl dl vss 3f $ wire estimate, delay line to detector
+.ends core

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported the faults that they could
+show. A second reading of the plan and the specification added cases 14 to 16.
+The table gives each failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. Items marked open are listed in
+``signoff/pending`` with the run that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Alternating monotonic switching moves the comparator common mode from
+       0.9 to 1.2 V between comparisons, so one deadline leaves 1.5 mV or
+       45 mV of boundary.
+     - blocker
+     - Conventional switching with complementary sides keeps the common mode
+       within 9.4 mV of the sampled one.
+     - trim at 0.9 V common mode (rows boundary and trim_code); adc_dc
+       inputs 1.2 mV from the transitions beside the thresholds of
+       comparison 1 (0 V) and comparison 2 (+-0.6 V) (row dc_inputs).
+   * - 2
+     - A 9.2 fF unit against up to 215 fF of top-plate parasitic shrinks the
+       steps by 592/802, and 1.08 V reads 254 instead of 242.
+     - blocker
+     - The unit covers the worst top-plate parasitic Cp, and the termination
+       is one unit less Cp.
+     - adc_dc at every corner with +-1.08 V inputs (row dc_inputs); sampler
+       bench, goals on the unit's margin over Cp and on the gain error.
+   * - 3
+     - The sampling gates' charge depends on the input, up to 338 mV at
+       +1.2 V, and the error is convex.
+     - blocker
+     - Half-size dummies on the top-plate side, and an input capacitor on each
+       leg that splits the channel charge evenly between the two sides.
+     - sampler bench, goals on the differential and common-mode pedestal at
+       +-1.08 V; adc_dc.
+   * - 4
+     - At ss_cold the low-Vt gate's Ron x Coff is about 13 ps where 5 ps is
+       needed, so tracking distortion limits SNDR near 39 dB.
+     - blocker
+     - Sampling budgets per corner, and gate drive boosted beyond each rail.
+     - sampler bench at every corner (goals on Ron spread and tracking time
+       constant). Open: the model's SNDR at ss_cold and adc_sine at ss_cold as
+       a recorded run.
+   * - 5
+     - With 1.5 ns to resolve, the decision latch can leave dp mid-rail at the
+       sequencer's sampling edge while md has fallen.
+     - serious
+     - The deadline rises at most 2 ns after clk at ss_cold, and the
+       sequencer reads dp equal to dn as a timeout.
+     - adc_dc counts the sampling edges at which dp, dn or md sat between
+       logic levels (goal of zero). Open: the sequencer bench's case of dp
+       equal to dn, and the latch MTBF in the datasheet.
+   * - 6
+     - A trim step from 15 to 16 whose low bits fall before the top bit rises
+       passes through code 0, and every later comparison times out.
+     - serious
+     - The sequencer registers the trim pins at the start of a frame.
+     - adc_mode steps the trim pins from 15 to 16, low bits first, during a
+       conversion (goal: that conversion within 1 code). Open: the sequencer
+       bench.
+   * - 7
+     - The kit clock gate and buffer would bring the core to 165 devices
+       against 150.
+     - serious
+     - The clock gate and buffer are kit cells in the top, and clkc enters
+       the core as a port.
+     - core_count counts the core's devices from its netlist (goal of at most
+       150).
+   * - 8
+     - en falling just after a deadline stops the delay-line bias at once, and
+       the code loads with eoc asserted up to 2 codes wrong.
+     - minor
+     - The sequencer drives the delay line's enable from its synchronised
+       enable at a frame boundary.
+     - adc_dc starts with en low and checks the first conversion after enable
+       (goal of at most 1 code); adc_mode drops en during a conversion (goals:
+       that conversion within 1 code, and no eoc after it).
+   * - 9
+     - A falling-edge flop and a clkbuf_4 at ss_cold move the DAC controls to
+       about 6.1 ns, so the DAC settles at 9.6 to 9.8 ns.
+     - minor
+     - 1.2 ns from the falling clock edge to the DAC controls, as an output
+       delay of the flow and as the bridges' delay.
+     - The whole-converter benches set the sequencer's delay so that the DAC
+       controls move 1.2 ns after the edge at ss_cold. Open: the flow's slack
+       rows.
+   * - 10
+     - Read literally, the timeout rule codes the band at +h above the region
+       that reads 110.
+     - serious
+     - The monotonic rule of the output code, so that odd codes are the middle
+       bands.
+     - Known-answer tests of the ideal transfer and of the sequencer's
+       reference model (``tests/test_transfer.py``, ``tests/test_seqref.py``).
+       Open: the sequencer bench against that model.
+   * - 11
+     - A constant-current delay line barely moves across corners, while the
+       comparator slows threefold, so one corner falls outside codes 2 to 29.
+     - serious
+     - A resistor-set bias taken from vdd, whose current falls with the supply
+       and the threshold as the comparator slows.
+     - trim_code at every corner. Open: the crossings (ss at 85 C, ff at
+       -40 C at 1.6 V).
+   * - 12
+     - Copies made with m share one mismatch draw, a failed operating point
+       leaves latches metastable, and a 50 ps step moved decision timing by
+       13 %.
+     - serious
+     - Every unit and device is its own instance, idle current comes from a
+       transient, and decision timing is rerun at half the step.
+     - offset_sigma and trim_yield over 40 fixed-seed samples; the half-step
+       runs recorded in ``doc/runs.md``.
+   * - 13
+     - About 140 core-minutes of CI take 70 minutes on two cores.
+     - minor
+     - One trim search within 90 s of one core, and the CI log gives the time
+       of each bench.
+     - The CI log's bench times. Open: the trim search still exceeds 90 s.
+   * - 14
+     - The comparator's speed changes about 20 % per 50 mV of common mode, so
+       a 50 mV common-mode pedestal moves the boundary out of its window while
+       the trim is taken at 0.9 V only.
+     - serious
+     - The sampler's common-mode pedestal spread over the input range is held
+       to 10 mV, and the trim bench prints the boundary with the common mode
+       moved.
+     - Row pedestal_cm_spread (at most 10 mV); the trim bench's boundary at
+       0.85 and 0.95 V. Open: the boundary moves from about 1 to 57 mV over
+       that range at ss_cold.
+   * - 15
+     - A converter whose middle level never appears reads every odd band one
+       code off and still meets the 1-code limit of dc_inputs, so a 7-bit
+       converter passes at ss_cold and ff_hot.
+     - serious
+     - adc_dc converts the centres of odd bands decided at steps 1 to 7 and of
+       three even bands at every corner.
+     - Row band_centres, exact codes after the offset is removed.
+   * - 16
+     - dp, dn and md may be valid only 4.5 ns after clk and clear at 5.3 ns,
+       which a generic 2 ns input delay in the flow does not constrain.
+     - serious
+     - The flow constrains dp, dn and md to arrive 4.5 ns and hold until
+       5.3 ns after the rising edge, with the clock tree propagated.
+     - Open: seq_flow is not built.

@@ -1,0 +1,1 @@
+"""AMBIT measurement code"""

@@ -1,0 +1,112 @@
+# AMBIT
+
+AMBIT is an 8-bit differential SAR ADC hard macro for SKY130 microcontrollers.
+It converts at 10 MS/s from a 100 MHz clock, on one 1.6 to 1.95 V supply from
+-40 to 85 C, against a 1.2 V reference. Its StrongARM comparator works to a
+trimmed deadline. A comparison that misses the deadline is read as a third,
+middle level, and that level is worth the eighth bit, so seven comparisons give
+eight bits.
+
+The design ports the time-constrained tri-level comparator of *Tri-Level
+Comparators in High Speed SAR ADC* (O.-G. Berg, University of Oslo, 2022) to
+1.8 V devices and a microcontroller's supply and temperature range.
+
+```
+            trk                         sp[5:0]            sn[5:0]
+             |                             |                  |
+ vinp --[ sampler ]-- topp --+----[ cdac p ]          [ cdac n ]----+-- topn --[ sampler ]-- vinn
+                             |                                       |
+                             +--- inp [ comparator ] inn ------------+
+                                        |  outp outn
+  clk --[ dlclkp ]--[ clkbuf ]-- clkc --+---------------+
+           ^ cmp_en                     |               |
+           |                      [ delay line ]--dl--[ detector ]-- dp dn md
+           |                        t[4:0] en                          |
+  en, t[4:0] --------------> [ sequencer (SystemVerilog) ] <-----------+
+                                  |        |
+                             code[7:0]    eoc
+```
+
+The comparator, detector and delay line form the core, which is later drawn
+as one layout. The sequencer runs in ngspice through d_cosim and Verilator.
+
+## Results
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` from `signoff run` means the design is signed off. Until
+then every row, part and fault that is not met or not built is listed in
+`signoff/pending`, which CI prints.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | Differential input, 0.9 V common mode, 2.4 V full scale differential |
+| vref | in | 1.2 V reference |
+| clk | in | 100 MHz clock |
+| en | in | Enable, asynchronous; takes effect at a frame boundary |
+| t4 ... t0 | in | Deadline trim code (t4 t3 coarse tap, t2 to t0 fine current), registered at a frame boundary |
+| code7 ... code0 | out | Output code, valid while eoc is high |
+| eoc | out | End of conversion, one clock in every ten |
+| vdd, vss | supply | 1.6 to 1.95 V |
+| vdds | supply | Sequencer and its output buffers (a separate supply in simulation, so that the power row excludes it) |
+
+A conversion takes ten clocks. The first three track, and the input is sampled
+at the falling edge of clock 3. Comparison k (1 to 7) starts at the rising edge
+of clock 3 + k and its decision is taken at the following falling edge. A
+comparison that times out ends the conversion: its bit is 0, every later bit and
+the LSB are 1. Otherwise the LSB is 0. With u = vdiff / 9.375 mV the transfer is
+
+    code = clamp(floor(u + 127.5), 0, 254)
+
+so odd codes are the middle bands about the comparator's 127 thresholds and
+code 255 never occurs. You must read the code while eoc is high, because it
+clears one clock after the last eoc once en is low.
+
+## Building and testing
+
+You need these tools on the path. They are installed on the project's machines,
+and `.ci/run` checks for them.
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with XSPICE and d_cosim | every bench |
+| Verilator 5 | building the sequencer for d_cosim |
+| signoff | the project's sign-off; only its last line `SIGNOFF PASS` is a sign-off |
+| Python 3.11 with numpy, scipy, pytest, matplotlib | measurement scripts and tests (`requirements.txt`) |
+| SKY130A PDK under `$PDK_ROOT` | device models and standard cells |
+
+Two commands cover normal use:
+
+- `make` builds the sequencer, runs the whole converter on transistors at tt
+  with a near-Nyquist sine, and prints its SNDR and power. It writes the
+  spectrum to `doc/spectrum.png`.
+- `make test` runs the Python tests, then `signoff run` on every configuration
+  in `signoff/`, then prints `signoff/pending`.
+
+`signoff sim signoff/ambit.toml BENCH --corner tt` runs one bench at one corner.
+
+## Benches
+
+| Bench | Kind | Prints |
+|---|---|---|
+| trim | command on the core | trim code, boundary below and above the trip point, whether both are in the 2.3 to 7.0 mV window, deadline step over tau, non-monotonic steps, boundary at 0.85 and 0.95 V common mode |
+| offset | command on the core | comparator trip point with the deadline at its longest |
+| core_count | command on the core | device count of the core |
+| sampler | deck on the sampler and both DAC halves | Ron spread, pedestal, tracking time constant, top-plate parasitic, DAC settling and gain error |
+| adc_dc | deck and post on the whole converter | code error of 10 DC inputs and the first conversion after enable, band-centre errors, eoc errors, undecided sampling edges |
+| adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
+| adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | SPICE subcircuits, one block a file |
+| `rtl/` | Sequencer and its d_cosim build |
+| `benches/` | ngspice decks, bench commands and posts |
+| `measure/` | Measurement code (transfer, spectrum, boundary search, waveform reading) |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `doc/` | Design review, design failures, recorded runs |
