@@ -2,6 +2,7 @@
 """Trim search on the core"""
 
 import argparse
+import os
 import math
 import sys
 import time
@@ -39,7 +40,9 @@ def progress(message):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--step-ps", type=float, default=200.0, help="largest time step of the transients")
+    # A half-step run sets the step through the bench parameter tran_step
+    default_step = float(os.environ.get("SIGNOFF_TRAN_STEP", "200e-12")) * 1e12
+    parser.add_argument("--step-ps", type=float, default=default_step, help="largest time step of the transients")
     args = parser.parse_args()
     began = time.time()
     conditions = bd.Conditions.from_environment(args.step_ps * 1e-12)

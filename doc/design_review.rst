@@ -125,18 +125,21 @@ none, and the test or run that covers it. Items marked open are listed in
      - minor
      - One trim search within 90 s of one core, and the CI log gives the time
        of each bench.
-     - The CI log's bench times. Open: the trim search still exceeds 90 s.
+     - The CI log's bench times. Open: one trim search takes 72 s alone but up
+       to 92 s beside other runs, and no run on two cores is recorded.
    * - 14
      - The comparator's speed changes about 20 % per 50 mV of common mode, so
        a 50 mV common-mode pedestal moves the boundary out of its window while
        the trim is taken at 0.9 V only.
      - serious
      - The sampler's common-mode pedestal spread over the input range is held
-       to 10 mV, and the trim bench prints the boundary with the common mode
-       moved.
-     - Row pedestal_cm_spread (at most 10 mV); the trim bench's boundary at
-       0.85 and 0.95 V. Open: the boundary moves from about 1 to 57 mV over
-       that range at ss_cold.
+       to 10 mV, a low-Vt input pair cuts the comparator's common-mode
+       sensitivity about fivefold, and the trim bench measures the boundary
+       with the common mode moved.
+     - Row pedestal_cm_spread (at most 10 mV); row boundary_cm10, the boundary
+       at 0.89 and 0.91 V inside 2.3 to 7.0 mV at every corner. Open: at
+       0.85 V the boundary is 7.3 to 8.6 mV, and the model's fit at these
+       common modes waits for the model.
    * - 15
      - A converter whose middle level never appears reads every odd band one
        code off and still meets the 1-code limit of dc_inputs, so a 7-bit

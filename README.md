@@ -32,7 +32,29 @@ as one layout. The sequencer runs in ngspice through d_cosim and Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the transistors of every analog
+block with estimated wire loads, and the sequencer in d_cosim. No block is
+drawn yet, and the Python model is not built yet. The figures come from the
+`signoff run signoff/ambit.toml` of `make test` on 2026-12-23
+(`build/signoff/ambit/spec/values.csv`); the boundaries from the trim bench
+are in `doc/runs.md`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| SNDR of the whole converter, 32 coherent conversions at 4.69 MHz, 1.08 V peak (main_typical) | at least 45 dB at tt | 49.1 dB | 49.1 dB | 48.8 dB | met |
+| Power from supply and reference, sequencer excluded | at most 300 uW at tt | 156 uW | 132 uW | 168 uW | met |
+| Trimmed boundary, below and above the trip point | 2.3 to 7.0 mV | 3.99, 4.16 | 4.30, 4.41 | 4.80, 4.84 | met (stretch 3.5 to 5.9 met) |
+| Trim code needed | 2 to 29 | 8 | 10 | 6 | met |
+| Trim yield, 40 mismatch samples | at least 38 of 40 at ss_cold | | 40 of 40 | | met |
+| Comparator offset sigma, 40 mismatch samples | at most 8 mV | 7.2 mV | see the CI log | see the CI log | met at tt |
+| Largest code error of 10 DC inputs and the first conversion | at most 1 code | 1 | 1 | 1 | met |
+| Conversions with a late eoc or an invalid code bit | 0 | 0 | 0 | 0 | met |
+| Band centres that do not read exactly (10 inputs) | 0 | 0 | 0 | 1 | open |
+| SNDR from the model | at least 45 dB | | | | model not built |
+| Core devices | at most 150 | 124 | | | met |
+
+The row and figure names are those of `signoff/ambit.limits.toml` and
+`signoff/ambit.toml`. The spectrum of the tt run is in `doc/spectrum.png`.
 
 Only `SIGNOFF PASS` from `signoff run` means the design is signed off. Until
 then every row, part and fault that is not met or not built is listed in

@@ -95,3 +95,36 @@ latch's local time constant reached about 190 ps. The latch uses low-Vt devices.
 volts, where its residuals were already below tolerance, and it returned the
 starting tau of 100.1 ps. A known-answer test caught it. The fit now works in mV
 and ps.
+
+**Trim bench input never settled.** Through 1 kohm into the 2.6 pF array the
+input leg has a 2.6 ns time constant, and the staircase input was still 15 %
+short and moving at the next comparison. Each step of the bench's input source
+now overshoots briefly, so the input arrives within 0.5 %.
+
+**Longer deadline on the first clock.** The first comparison after a settled
+start has a deadline 25 ps longer than in steady clocking at tt, because the
+starving devices' source nodes only partly recharge in the 4.9 ns reset. It gave
+contradictory verdicts at code 8 (-5.09 mV decided, -5.31 mV timed out). Every
+band staircase now starts with two warm-up cycles that are not judged. In the
+converter the same effect makes comparison 1's band narrower, which is still
+open.
+
+**Wrong tau from timing points about a rough trip point.** Timing points placed
+about an early estimate of the trip point gave 45 to 61 ps instead of 70 ps. The
+timing staircase now runs after the full bisection.
+
+**Code predicted from the fit alone was two codes off.** The measured band is 2
+to 2.5 times the fit's, because the detector's capture adds to the comparator's
+decision time. The prediction is corrected by a factor of 2 and rescaled after
+each measured band.
+
+**Common-mode sensitivity of the input pair.** With a standard-Vt input pair the
+boundary at the trimmed code went from 1 mV at 0.95 V to 57 mV at 0.85 V common
+mode at ss_cold, and at ss_cold the whole converter read inputs 6.25 mV below a
+threshold as middle bands in comparison 7, where the last DAC step lowers the
+common mode by 9.4 mV. A low-Vt input pair and a larger latch load (about 38 fF
+a side) cut the spread to 3.0 to 7.3 mV at tt over the same range.
+
+**A larger latch load did not fix the deadline step at ff_hot.** Going from 23
+to 38 fF raised tau by 22 % at tt and 33 % at ss_cold but 15 % at ff_hot, so the
+largest step fell only from 0.60 to 0.50 tau there. Still open.

@@ -1,0 +1,47 @@
+# Recorded runs
+
+Runs that are too long for CI or that check a bench itself are recorded here,
+failures too. Every figure is from the schematic.
+
+## Half time step
+
+A bench that times decisions must give the same figure when its largest time
+step is halved. `make halfstep` repeats these runs.
+
+| Bench | Corner | Step | Result | Half step | Result |
+|---|---|---|---|---|---|
+| adc_dc | tt | 50 ps | all 20 judged codes, code_error 1, band_errors 0, undecided_edges 0 | 25 ps | the same 20 codes, figures equal |
+| trim | tt | 200 ps, ngspice's own step below it | code 8, boundary 3.993 and 4.164 mV (resolution 0.090 mV) | 100 ps | code 8, boundary 3.999 and 4.113 mV (resolution 0.090 mV) |
+| trim | tt | 200 ps | as above | 5 ps | code 8, boundary 4.057 and 4.172 mV (resolution 0.092 mV) |
+| sampler | tt, ss_cold | deck's step | every figure | half | no figure moved by more than 0.5 % |
+
+The adc_dc and 100 ps trim pairs ran as `make halfstep`, that is `signoff sim
+signoff/ambit.toml BENCH --corner tt` with and without `--at tran_step=...`. The
+5 ps trim run used the trim command's `--step-ps 5`. The boundary moved by at
+most 0.06 mV, within the search's resolution.
+
+## Core alone at the three corners
+
+The trim command, run alone on the core (`signoff sim signoff/ambit.toml trim
+--samples 0 --corner C`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim code | 8 | 10 | 6 |
+| Boundary below and above (mV) | 3.99, 4.16 | 4.30, 4.41 | 4.80, 4.84 |
+| Comparator tau (ps) | 85 | 168 | 59 |
+| Largest deadline step (tau) | 0.35 | 0.20 | 0.50 |
+| Boundary at 0.85 and 0.95 V common mode (mV) | 7.26, 3.03 | 7.70, 3.37 | 8.56, 3.57 |
+| Boundary at 0.89 and 0.91 V common mode (mV) | 4.51, 3.79 | 4.78, 4.12 | 5.31, 4.46 |
+| Deadline after clkc, steady clocking (ps) | 624 | 999 | 443 |
+| Search time on one core (s) | 77 | 72 | 69 |
+
+At tt the first comparison after tracking has a deadline of 637 ps against 623 ps
+in steady clocking (a scratch deck at code 8), so its band is about 15 % narrower.
+
+## Not run yet
+
+The crossings of the specification's ranges (ss at 85 C, ff at -40 C at 1.6 V,
+passives against transistors), adc_sine at ss_cold as its own make target, and
+a CI run on a two-core machine are not done yet. They are listed in
+`signoff/pending`.
