@@ -31,4 +31,33 @@ xseq clk en t4 t3 t2 t1 t0 dp dn md trk cmp_en den tq4 tq3 tq2 tq1 tq0
 cwire_trk trk vss 10f $ wire estimate, sequencer to sampler drivers
 cwire_cmp_en cmp_en vss 5f $ wire estimate, sequencer to clock gate
 
+* wire estimates of the sequencer's outputs
+cwire_sp5 sp5 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sp4 sp4 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sp3 sp3 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sp2 sp2 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sp1 sp1 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sp0 sp0 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sn5 sn5 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sn4 sn4 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sn3 sn3 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sn2 sn2 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sn1 sn1 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_sn0 sn0 vss 8f $ wire estimate, sequencer to the group's plate driver
+cwire_den den vss 5f $ wire estimate, sequencer to the delay-line bias
+cwire_tq4 tq4 vss 5f $ wire estimate, sequencer to the delay line
+cwire_tq3 tq3 vss 5f $ wire estimate, sequencer to the delay line
+cwire_tq2 tq2 vss 5f $ wire estimate, sequencer to the delay line
+cwire_tq1 tq1 vss 5f $ wire estimate, sequencer to the delay line
+cwire_tq0 tq0 vss 5f $ wire estimate, sequencer to the delay line
+cwire_code7 code7 vss 5f $ wire estimate, to the pin
+cwire_code6 code6 vss 5f $ wire estimate, to the pin
+cwire_code5 code5 vss 5f $ wire estimate, to the pin
+cwire_code4 code4 vss 5f $ wire estimate, to the pin
+cwire_code3 code3 vss 5f $ wire estimate, to the pin
+cwire_code2 code2 vss 5f $ wire estimate, to the pin
+cwire_code1 code1 vss 5f $ wire estimate, to the pin
+cwire_code0 code0 vss 5f $ wire estimate, to the pin
+cwire_eoc eoc vss 5f $ wire estimate, to the pin
+
 .ends ambit
