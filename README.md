@@ -35,23 +35,28 @@ as one layout. The sequencer runs in ngspice through d_cosim and Verilator.
 Every figure below is from the schematic: the transistors of every analog
 block with estimated wire loads, and the sequencer in d_cosim. No block is
 drawn yet, and the Python model is not built yet. The figures come from the
-`signoff run signoff/ambit.toml` of `make test` on 2026-12-23
-(`build/signoff/ambit/spec/values.csv`); the boundaries from the trim bench
-are in `doc/runs.md`.
+`signoff run signoff/ambit.toml` that `make test` ran on a clean clone of
+commit 2b0ac0b on 2026-12-23 (`build/signoff/ambit/spec/values.csv`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| SNDR of the whole converter, 32 coherent conversions at 4.69 MHz, 1.08 V peak (main_typical) | at least 45 dB at tt | 49.1 dB | 49.1 dB | 48.8 dB | met |
+| SNDR of the whole converter, 32 coherent conversions at 4.69 MHz, 1.08 V peak | at least 45 dB at tt | 49.1 dB | 49.1 dB | 48.8 dB | met |
 | Power from supply and reference, sequencer excluded | at most 300 uW at tt | 156 uW | 132 uW | 168 uW | met |
-| Trimmed boundary, below and above the trip point | 2.3 to 7.0 mV | 3.99, 4.16 | 4.30, 4.41 | 4.80, 4.84 | met (stretch 3.5 to 5.9 met) |
+| Trimmed boundary, below and above the trip point | 2.3 to 7.0 mV | 3.99, 4.16 | 4.30, 4.41 | 4.80, 4.84 | met, stretch met |
 | Trim code needed | 2 to 29 | 8 | 10 | 6 | met |
 | Trim yield, 40 mismatch samples | at least 38 of 40 at ss_cold | | 40 of 40 | | met |
-| Comparator offset sigma, 40 mismatch samples | at most 8 mV | 7.2 mV | see the CI log | see the CI log | met at tt |
+| Comparator offset sigma, 40 mismatch samples | at most 8 mV | 7.18 mV | 7.39 mV | 6.95 mV | met |
 | Largest code error of 10 DC inputs and the first conversion | at most 1 code | 1 | 1 | 1 | met |
 | Conversions with a late eoc or an invalid code bit | 0 | 0 | 0 | 0 | met |
-| Band centres that do not read exactly (10 inputs) | 0 | 0 | 0 | 1 | open |
-| SNDR from the model | at least 45 dB | | | | model not built |
+| Band centres that do not read exactly, of 10 | 0 | 0 | 0 | 1 | open |
+| Boundary at 0.89 and 0.91 V common mode | 2.3 to 7.0 mV | 4.51, 3.79 | 4.78, 4.12 | 5.31, 4.46 | met |
+| Largest deadline step | at most 0.4 tau | 0.35 | 0.20 | 0.50 | open |
+| Sampler Ron spread times the side's capacitance | at most 400 ps | 298 ps | 455 ps | 242 ps | open |
+| Tracking time constant | at most 4.5 ns | 4.15 ns | 4.87 ns | 3.38 ns | open |
+| Differential pedestal at +-1.08 V | at most 2.34 mV | 1.57 mV | 1.96 mV | 0.87 mV | met |
+| Largest gate-to-channel voltage in the sampler | at most 1.95 V | 1.89 V | 1.86 V | 2.02 V | open |
 | Core devices | at most 150 | 124 | | | met |
+| SNDR from the model | at least 45 dB | | | | model not built |
 
 The row and figure names are those of `signoff/ambit.limits.toml` and
 `signoff/ambit.toml`. The spectrum of the tt run is in `doc/spectrum.png`.
