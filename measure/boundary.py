@@ -166,25 +166,6 @@ def trip_bracket(points):
     return low, high
 
 
-def band_edges(points, trip):
-    """Brackets of the lower and upper band edges about trip.
-
-    The lower edge lies between the highest n verdict below trip and the next
-    input above it; the upper edge between the lowest p verdict above trip and
-    the next input below it.
-    """
-    ordered = sorted(points)
-    values = [v for v, _ in ordered]
-    lows = [i for i, (v, mark) in enumerate(ordered) if mark == "n" and v < trip]
-    highs = [i for i, (v, mark) in enumerate(ordered) if mark == "p" and v > trip]
-    if not lows or not highs:
-        raise MeasureError("the inputs do not reach both sides of the band")
-    i, j = max(lows), min(highs)
-    if i + 1 >= len(values) or j < 1:
-        raise MeasureError("an edge has no input beyond it")
-    return (values[i], values[i + 1]), (values[j - 1], values[j])
-
-
 def refine(bracket, count):
     """count inputs evenly inside a bracket, ends excluded."""
     low, high = bracket
@@ -232,20 +213,6 @@ def pick_code(widths, target=2 * TARGET_MV * 1e-3):
         if not math.isfinite(width) or width < 0:
             raise MeasureError(f"band width at code {code} is not a width")
     return min(sorted(widths), key=lambda code: abs(widths[code] - target))
-
-
-def predict_code(delays, tau, anchor_code, anchor_width, target=2 * TARGET_MV * 1e-3):
-    """Code predicted to give the target width, scaling from a measured anchor.
-
-    One code's extra delay D multiplies the band by exp(-D / tau).
-    """
-    if tau <= 0:
-        raise MeasureError("tau must be positive")
-    if anchor_width <= 0:
-        return max(anchor_code - 1, 0)
-    widths = {code: anchor_width * math.exp((delays[anchor_code] - delay) / tau)
-              for code, delay in delays.items()}
-    return pick_code(widths, target)
 
 
 def step_figures(delays, tau):

@@ -120,23 +120,6 @@ def test_trip_bracket_and_swapped_verdicts():
         bd.trip_bracket([(-1e-3, "n"), (1e-3, "t")])
 
 
-def test_band_edges_unequal_sides_in_both_orders():
-    trip = 1e-3
-    grid = trip + (np.arange(-10, 10) + 0.5) * 1e-3
-    for below, above in ((3e-3, 5e-3), (5e-3, 3e-3)):
-        points = [(v, "n" if v < trip - below else "p" if v > trip + above else "t") for v in grid]
-        lower, upper = bd.band_edges(points, trip)
-        assert lower[0] < trip - below < lower[1]
-        assert upper[0] < trip + above < upper[1]
-        assert trip - sum(lower) / 2 == pytest.approx(below, abs=0.6e-3)
-        assert sum(upper) / 2 - trip == pytest.approx(above, abs=0.6e-3)
-
-
-def test_band_edges_need_both_sides():
-    with pytest.raises(bd.MeasureError):
-        bd.band_edges([(-1e-3, "t"), (0.0, "t"), (2e-3, "p")], 0.0)
-
-
 def test_refine_spacing():
     assert bd.refine((0.0, 1.0), 4) == pytest.approx([0.2, 0.4, 0.6, 0.8])
     with pytest.raises(bd.MeasureError):
@@ -151,15 +134,6 @@ def test_pick_code_closest_width_in_both_orders():
         bd.pick_code({})
     with pytest.raises(bd.MeasureError):
         bd.pick_code({3: -1e-3})
-
-
-def test_predict_code_from_anchor():
-    tau = 80e-12
-    delays = {code: 500e-12 + code * 20e-12 for code in range(32)}
-    target = 2 * bd.TARGET_MV * 1e-3
-    anchor_width = target * math.exp(-5 * 20e-12 / tau)
-    assert bd.predict_code(delays, tau, 15, anchor_width) == 10
-    assert bd.predict_code(delays, tau, 15, target * math.exp(3 * 20e-12 / tau)) == 18
 
 
 def test_step_figures():
