@@ -11,9 +11,9 @@ rvdds vdds_src vdds 1
 vvref vref_src 0 1.2
 rvref vref_src vref 10
 
-* One input a frame, changed one clock after each sampling edge
-vinp_src inp 0 pwl(0 1.05 105n 1.05 106n 0.90515 205n 0.90515 206n 0.65 305n 0.65 306n 1.25)
-vinn_src inn 0 pwl(0 0.75 105n 0.75 106n 0.89485 205n 0.89485 206n 1.15 305n 1.15 306n 0.55)
+* One input a frame, changed when each frame's last decision has been taken
+vinp_src inp 0 pwl(0 1.05 156.7n 1.05 157.7n 0.90515 256.7n 0.90515 257.7n 0.65 356.7n 0.65 357.7n 1.25)
+vinn_src inn 0 pwl(0 0.75 156.7n 0.75 157.7n 0.89485 256.7n 0.89485 257.7n 1.15 356.7n 1.15 357.7n 0.55)
 rinp inp vinp 1k
 rinn inn vinn 1k
 

@@ -8,11 +8,12 @@ from pathlib import Path
 PERIOD = 10e-9
 FRAME = 10 * PERIOD
 
-# The first frame after enable samples at FIRST_SAMPLE; the input then moves
-# one clock after each sampling edge, so it is held for nine clocks before the
-# next one.  The value is set from the sequencer's frame phase at enable.
-FIRST_SAMPLE = 95e-9
-STEP_AFTER_SAMPLE = PERIOD
+# The first frame after enable samples at FIRST_SAMPLE, measured in the
+# benches with en rising at 40 ns.  The input moves 1 ns after the frame's last
+# decision (seven clocks after its sampling edge), when tracking restarts, so a
+# step never couples through the open switches into a conversion in flight.
+FIRST_SAMPLE = 85.7e-9
+STEP_AFTER_SAMPLE = 7 * PERIOD + 1e-9
 EDGE = 1e-9
 
 # First conversion after enable

@@ -2,7 +2,6 @@
 """Comparator offset at the longest deadline"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -13,9 +12,7 @@ from measure import boundary as bd  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    # A half-step run sets the step through the bench parameter tran_step
-    default_step = float(os.environ.get("SIGNOFF_TRAN_STEP", "200e-12")) * 1e12
-    parser.add_argument("--step-ps", type=float, default=default_step, help="largest time step of the transients")
+    parser.add_argument("--step-ps", type=float, default=bd.default_step_ps(), help="largest time step of the transients")
     args = parser.parse_args()
     conditions = bd.Conditions.from_environment(args.step_ps * 1e-12)
 

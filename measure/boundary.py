@@ -271,6 +271,11 @@ def kit_subcircuit(kit, folder, name="sky130_fd_sc_hd__clkbuf_4"):
     return str(path)
 
 
+def default_step_ps():
+    """Largest transient step in ps, which a half-step run sets through the bench parameter tran_step."""
+    return float(os.environ.get("SIGNOFF_TRAN_STEP", "200e-12")) * 1e12
+
+
 def pwl(values, start_value, move=INPUT_MOVE, settle=None):
     """PWL points holding values[k] through cycle k, moving just after the sampling edge.
 

@@ -181,3 +181,10 @@ def test_pwl_emphasis_settles_an_rc_node():
         node[k] = node[k - 1] + (source[k - 1] - node[k - 1]) * step / settle
     edge = bd.PERIOD + bd.CLOCK_DELAY
     assert np.interp(edge, grid, node) == pytest.approx(0.01, rel=0.01)
+
+
+def test_default_step_follows_the_bench_parameter(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRAN_STEP", raising=False)
+    assert bd.default_step_ps() == pytest.approx(200.0)
+    monkeypatch.setenv("SIGNOFF_TRAN_STEP", "1e-10")
+    assert bd.default_step_ps() == pytest.approx(100.0)

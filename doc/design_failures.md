@@ -128,3 +128,12 @@ a side) cut the spread to 3.0 to 7.3 mV at tt over the same range.
 **A larger latch load did not fix the deadline step at ff_hot.** Going from 23
 to 38 fF raised tau by 22 % at tt and 33 % at ss_cold but 15 % at ff_hot, so the
 largest step fell only from 0.60 to 0.50 tau there. Still open.
+
+## Whole-converter benches
+
+**DC inputs moved while a conversion was in flight.** The DC bench's input plan
+assumed the first sampling edge at 95 ns, but with en rising at 40 ns the
+sequencer samples at 85.7 ns, so each input moved 20 ns after sampling, in the
+middle of the comparisons. A step there couples through the open switches into
+the held top plates. The inputs now move 1 ns after each frame's last decision,
+when tracking restarts, in adc_dc and adc_mode.

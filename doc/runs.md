@@ -39,6 +39,25 @@ The trim command, run alone on the core (`signoff sim signoff/ambit.toml trim
 At tt the first comparison after tracking has a deadline of 637 ps against 623 ps
 in steady clocking (a scratch deck at code 8), so its band is about 15 % narrower.
 
+## Waveforms looked at
+
+One waveform of each bench was plotted from its run folder and checked against
+its figures:
+
+| Bench | What the waveform shows |
+|---|---|
+| trim (tt, code 8) | clkc, then dl about 0.7 ns later; an input 4.1 mV from the trip point decides at the deadline, and the decision latch settles dn by 1.5 ns after clkc, well before the 5 ns sampling edge |
+| sampler (tt, +1.08 V) | gates boosted to 2.07 and -0.37 V while tracking; the held difference 1.6 mV above 1.08 V (pedestal_mv 1.57); the 242 step leaves 11 mV of residue |
+| adc_dc (tt) | trk falling at 85.7 ns and every 100 ns after; dp or dn settled at every sampling edge of a frame (undecided_edges 0) |
+| adc_mode (tt) | eoc at the three frames converted, none after en falls; the code bits settled within eoc |
+| adc_sine (tt) | 32 codes whose spectrum is `doc/spectrum.png` |
+
+md pulses high for about 0.5 ns after each reset of the comparator, because dp
+and dn clear at clkc falling while dl falls later. The sequencer samples md at
+the falling clock edge, which comes 0.5 to 0.7 ns before clkc falls, so the
+pulse lies outside its window. The architecture's hold of 0.3 ns after that edge
+is met.
+
 ## Not run yet
 
 The crossings of the specification's ranges (ss at 85 C, ff at -40 C at 1.6 V,
