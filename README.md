@@ -36,7 +36,7 @@ Every figure below is from the schematic: the transistors of every analog
 block with estimated wire loads, and the sequencer in d_cosim. No block is
 drawn yet, and the Python model is not built yet. The figures come from the
 `signoff run signoff/ambit.toml` that `make test` ran on a clean clone of
-commit 2b0ac0b on 2026-12-23 (`build/signoff/ambit/spec/values.csv`).
+commit b6957bf on 2026-12-23 (`build/signoff/ambit/spec/values.csv`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
