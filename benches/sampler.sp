@@ -3,7 +3,6 @@
 * supplies
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-vbuf vbuf 0 1.8
 vrefs vrefs 0 {vref}
 rref vrefs vref 10
 
@@ -13,49 +12,64 @@ rip sp vinp 1k
 vin sn 0 dc 0.9 pwl(0 0.9 1u 0.9)
 rin sn vinn 1k
 
-* track phase from a kit buffer on its own supply
+* track phase from the sequencer's kit buffer and its wire, on the converter's supply
 vtrk trk0 0 dc 0 pwl(0 0 1u 0)
 rtrk trk0 trka 50
-xbtrk trka 0 0 vbuf vbuf trk sky130_fd_sc_hd__buf_2
+xbtrk trka 0 0 vdd vdd trk sky130_fd_sc_hd__buf_4
+cwtrk trk 0 10f
 
-* DAC controls from kit buffers, tracking state (s5 low, the rest high)
+* DAC controls from kit buffers and their wires as in the top, tracking state
+* (s5 low, the rest high)
 vs5p a5p 0 dc 0 pwl(0 0 1u 0)
-vs4p a4p 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs3p a3p 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs2p a2p 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs1p a1p 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs0p a0p 0 dc 1.8 pwl(0 1.8 1u 1.8)
+vs4p a4p 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs3p a3p 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs2p a2p 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs1p a1p 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs0p a0p 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
 vs5n a5n 0 dc 0 pwl(0 0 1u 0)
-vs4n a4n 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs3n a3n 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs2n a2n 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs1n a1n 0 dc 1.8 pwl(0 1.8 1u 1.8)
-vs0n a0n 0 dc 1.8 pwl(0 1.8 1u 1.8)
-xb5p a5p 0 0 vbuf vbuf s5p sky130_fd_sc_hd__buf_2
-xb4p a4p 0 0 vbuf vbuf s4p sky130_fd_sc_hd__buf_2
-xb3p a3p 0 0 vbuf vbuf s3p sky130_fd_sc_hd__buf_2
-xb2p a2p 0 0 vbuf vbuf s2p sky130_fd_sc_hd__buf_2
-xb1p a1p 0 0 vbuf vbuf s1p sky130_fd_sc_hd__buf_2
-xb0p a0p 0 0 vbuf vbuf s0p sky130_fd_sc_hd__buf_2
-xb5n a5n 0 0 vbuf vbuf s5n sky130_fd_sc_hd__buf_2
-xb4n a4n 0 0 vbuf vbuf s4n sky130_fd_sc_hd__buf_2
-xb3n a3n 0 0 vbuf vbuf s3n sky130_fd_sc_hd__buf_2
-xb2n a2n 0 0 vbuf vbuf s2n sky130_fd_sc_hd__buf_2
-xb1n a1n 0 0 vbuf vbuf s1n sky130_fd_sc_hd__buf_2
-xb0n a0n 0 0 vbuf vbuf s0n sky130_fd_sc_hd__buf_2
+vs4n a4n 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs3n a3n 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs2n a2n 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs1n a1n 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vs0n a0n 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+xb5p a5p 0 0 vdd vdd s5p sky130_fd_sc_hd__buf_4
+cws5p s5p 0 8f
+xb4p a4p 0 0 vdd vdd s4p sky130_fd_sc_hd__buf_4
+cws4p s4p 0 8f
+xb3p a3p 0 0 vdd vdd s3p sky130_fd_sc_hd__buf_4
+cws3p s3p 0 8f
+xb2p a2p 0 0 vdd vdd s2p sky130_fd_sc_hd__buf_4
+cws2p s2p 0 8f
+xb1p a1p 0 0 vdd vdd s1p sky130_fd_sc_hd__buf_4
+cws1p s1p 0 8f
+xb0p a0p 0 0 vdd vdd s0p sky130_fd_sc_hd__buf_4
+cws0p s0p 0 8f
+xb5n a5n 0 0 vdd vdd s5n sky130_fd_sc_hd__buf_4
+cws5n s5n 0 8f
+xb4n a4n 0 0 vdd vdd s4n sky130_fd_sc_hd__buf_4
+cws4n s4n 0 8f
+xb3n a3n 0 0 vdd vdd s3n sky130_fd_sc_hd__buf_4
+cws3n s3n 0 8f
+xb2n a2n 0 0 vdd vdd s2n sky130_fd_sc_hd__buf_4
+cws2n s2n 0 8f
+xb1n a1n 0 0 vdd vdd s1n sky130_fd_sc_hd__buf_4
+cws1n s1n 0 8f
+xb0n a0n 0 0 vdd vdd s0n sky130_fd_sc_hd__buf_4
+cws0n s0n 0 8f
 
 * device under test
 xsamp vinp vinn topp topn trk vdd 0 sampler
 xdacp topp s5p s4p s3p s2p s1p s0p vref vdd 0 cdac
 xdacn topn s5n s4n s3n s2n s1n s0n vref vdd 0 cdac
 
-* comparator input stand-in
-ccmpp topp 0 5f
-ccmpn topn 0 5f
+* comparator input as the load, its clock low as while tracking
+vclkc clkc 0 0
+vcore_en en 0 {vdd}
+xcore topp topn clkc 0 0 0 0 0 en dp dn md vdd 0 core
 
 * bare DAC half, the reference for the parasitic and the unit
 vrefr vrefr 0 dc {vref} ac 0
-xdacr topr 0 vbuf vbuf vbuf vbuf vbuf vrefr vdd 0 cdac
+xdacr topr 0 vdd vdd vdd vdd vdd vrefr vdd 0 cdac
 
 * top-plate bias, probe and Ron forcing path
 * The 100 Mohm bias sets the held top plate in the operating point and moves
@@ -69,6 +83,8 @@ vbr vbr 0 dc 0.9
 iacp 0 topp dc 0 ac 0
 iacn 0 topn dc 0 ac 0
 iacr 0 topr dc 0 ac 0
+
+.csparam vhigh = {vdd}
 
 .control
 set num_threads=1
@@ -116,7 +132,7 @@ alter vip dc = 0.3
 alter vin dc = 1.5
 alter vbp dc = 0.28
 alter vbn dc = 1.48
-alter @vtrk[pwl] = [ 0 0 0.5n 0 0.6n 1.8 ]
+alter @vtrk[pwl] = [ 0 0 0.5n 0 0.6n $&vhigh ]
 tran 10p 28n
 let gnode = v(xsamp.gn)
 let pnode = v(xsamp.gp)
@@ -178,48 +194,48 @@ alter vrefr ac = 0
 
 * Each transient tracks from 0.5 ns, samples at 30.5 ns, holds to 33 ns,
 * then moves the DAC controls and settles to 45 ns.
-alter @vtrk[pwl] = [ 0 0 0.5n 0 0.6n 1.8 30.5n 1.8 30.6n 0 ]
+alter @vtrk[pwl] = [ 0 0 0.5n 0 0.6n $&vhigh 30.5n $&vhigh 30.6n 0 ]
 while run < 3
   if run eq 0
     echo "sampler bench: sample +1.08 V, switch to code 242"
     let const.vd = 1.08
-    alter @vs5p[pwl] = [ 0 0 33n 0 33.1n 1.8 ]
-    alter @vs1p[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs0p[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs4n[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs3n[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs2n[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
+    alter @vs5p[pwl] = [ 0 0 33n 0 33.1n $&vhigh ]
+    alter @vs1p[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs0p[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs4n[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs3n[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs2n[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
     let const.ideal = 2.4 / 128 * (63 - 2 * 60)
   end
   if run eq 1
     echo "sampler bench: sample -1.08 V, switch to code 12"
     let const.vd = -1.08
     alter @vs5p[pwl] = [ 0 0 1u 0 ]
-    alter @vs1p[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs0p[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs4n[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs3n[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs2n[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs4p[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs3p[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs2p[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs5n[pwl] = [ 0 0 33n 0 33.1n 1.8 ]
-    alter @vs1n[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs0n[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
+    alter @vs1p[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs0p[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs4n[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs3n[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs2n[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs4p[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs3p[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs2p[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs5n[pwl] = [ 0 0 33n 0 33.1n $&vhigh ]
+    alter @vs1n[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs0n[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
     let const.ideal = 2.4 / 128 * (63 - 2 * 3)
   end
   if run eq 2
     echo "sampler bench: sample 0 V, step the 32-unit group"
     let const.vd = 0
-    alter @vs4p[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs3p[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs2p[pwl] = [ 0 1.8 1u 1.8 ]
+    alter @vs4p[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs3p[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs2p[pwl] = [ 0 $&vhigh 1u $&vhigh ]
     alter @vs5n[pwl] = [ 0 0 1u 0 ]
-    alter @vs1n[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs0n[pwl] = [ 0 1.8 1u 1.8 ]
-    alter @vs5p[pwl] = [ 0 0 33n 0 33.1n 1.8 ]
-    alter @vs4p[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
-    alter @vs4n[pwl] = [ 0 1.8 33n 1.8 33.1n 0 ]
+    alter @vs1n[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs0n[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+    alter @vs5p[pwl] = [ 0 0 33n 0 33.1n $&vhigh ]
+    alter @vs4p[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
+    alter @vs4n[pwl] = [ 0 $&vhigh 33n $&vhigh 33.1n 0 ]
     let const.ideal = -0.6
   end
   let const.vpin = 0.9 + vd / 2
@@ -271,8 +287,8 @@ end
 
 echo "sampler bench: track a full-scale step from hold"
 alter @vs5p[pwl] = [ 0 0 1u 0 ]
-alter @vs4p[pwl] = [ 0 1.8 1u 1.8 ]
-alter @vs4n[pwl] = [ 0 1.8 1u 1.8 ]
+alter @vs4p[pwl] = [ 0 $&vhigh 1u $&vhigh ]
+alter @vs4n[pwl] = [ 0 $&vhigh 1u $&vhigh ]
 alter vip dc = 0.36
 alter vin dc = 1.44
 alter vbp dc = 0.36
@@ -281,7 +297,7 @@ alter @vbp[pwl] = [ 0 0.36 1u 0.36 ]
 alter @vbn[pwl] = [ 0 1.44 1u 1.44 ]
 alter @vip[pwl] = [ 0 0.36 1n 0.36 1.1n 1.44 ]
 alter @vin[pwl] = [ 0 1.44 1n 1.44 1.1n 0.36 ]
-alter @vtrk[pwl] = [ 0 0 2n 0 2.1n 1.8 ]
+alter @vtrk[pwl] = [ 0 0 2n 0 2.1n $&vhigh ]
 tran 10p 32n
 let gnode = v(xsamp.gn)
 let pnode = v(xsamp.gp)

@@ -22,7 +22,7 @@ cwire_gclk gclk vss 3f $ wire estimate, gate to buffer
 cwire_clkc clkc vss 15f $ wire estimate, buffer to comparator and delay line
 
 * comparator, detector and delay line
-xcore topp topn clkc tq4 tq3 tq2 tq1 tq0 den vref dp dn md vdd vss core
+xcore topp topn clkc tq4 tq3 tq2 tq1 tq0 den dp dn md vdd vss core
 
 * sequencer and its bridges, on their own supply
 xseq clk en t4 t3 t2 t1 t0 dp dn md trk cmp_en den tq4 tq3 tq2 tq1 tq0

@@ -2,19 +2,24 @@
 
 .subckt comparator inp inn clkc outp outn vdd vss
 
-* input pair, four fingers a side in ABBA order
-xm1a fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vt keeps the pair well above threshold at 0.85 V common mode, 8 um x 0.25 um a side for offset
-xm2a fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm1a
-xm2b fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm1a
-xm1b fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm1a
-xm1c fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm1a
-xm2c fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm1a
-xm2d fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm1a
-xm1d fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xm1a
+* input pair, four fingers a side in two rows, A B B A over B A A B
+xm1a fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt keeps the pair well above threshold at 0.85 V common mode
+xm2a fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xm1a
+xm2b fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xm1a
+xm1b fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xm1a
+xm2c fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xm1a
+xm1c fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xm1a
+xm1d fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xm1a
+xm2d fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xm1a
+
+* The pair sets about 70 % of the offset variance. 12 um a side took sigma
+* from 7.4 to 6.4 mV at ss_cold for about 8 fF more on each top plate.
 
 * pair dummies at the row ends
-xmd1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same finger as the pair, held off
-xmd2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same finger as the pair, held off
+xmd1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same finger as the pair, held off
+xmd2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same finger as the pair, held off
+xmd3 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same finger as the pair, held off
+xmd4 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same finger as the pair, held off
 
 * clocked tail
 xm7a tail clkc vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 um keeps the tail out of the pair's way at ss_cold

@@ -1,13 +1,13 @@
 * Deadline delay line
 
-.subckt delayline start t4 t3 t2 t1 t0 en vref dl vdd vss
+.subckt delayline start t4 t3 t2 t1 t0 en dl vdd vss
 
 * enable
 xien_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
 xien_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
 xsw vb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops under 20 mV at the 16 uA of both branches
 
-* Both bias branches hang from vdd, not vref, so their current falls with the
+* Both bias branches hang from vdd, not the reference, so their current falls with the
 * supply and with the NMOS threshold the way the comparator's speed does.
 
 * coarse bias, about 10 uA at tt

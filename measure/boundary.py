@@ -232,7 +232,6 @@ class Conditions:
     netlist: str
     folder: Path
     vdd: float
-    vref: float
     step: float
     kit_cells: str
 
@@ -243,13 +242,12 @@ class Conditions:
             netlist = os.environ["SIGNOFF_NETLIST"]
             folder = Path(os.environ["SIGNOFF_DIR"])
             vdd = float(os.environ["SIGNOFF_VDD"])
-            vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
         except KeyError as error:
             raise MeasureError(f"missing {error.args[0]} in the environment") from error
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         kit = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         folder.mkdir(parents=True, exist_ok=True)
-        return cls(header, netlist, folder, vdd, vref, step, kit_cells=kit_subcircuit(kit, folder))
+        return cls(header, netlist, folder, vdd, step, kit_cells=kit_subcircuit(kit, folder))
 
 
 def kit_subcircuit(kit, folder, name="sky130_fd_sc_hd__clkbuf_4"):
@@ -328,8 +326,6 @@ def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_cod
         f".include {conditions.kit_cells}",
         "vsup vdd0 0 {vdd}",
         "rsup vdd0 vdd 1",
-        "vrefs vref0 0 {vref}",
-        "rref vref0 vref 10",
         f"vclk clk0 0 pulse(0 {{vdd}} {CLOCK_DELAY:.3e} {EDGE:.3e} {EDGE:.3e} {HIGH_TIME:.3e} {PERIOD:.3e})",
         "rclk clk0 clk 50",
         "xclkbuf clk 0 0 vdd vdd clkc sky130_fd_sc_hd__clkbuf_4",
@@ -344,7 +340,7 @@ def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_cod
     for pin, bit in zip(("t4", "t3", "t2", "t1", "t0"), bits):
         lines += [f"v{pin} {pin}0 0 {bit * vdd:.3f}", f"r{pin} {pin}0 {pin} 1k"]
     lines += [f"ven en0 0 {vdd:.3f}", "ren en0 en 1k",
-              "xcore inp inn clkc t4 t3 t2 t1 t0 en vref dp dn md vdd 0 core"]
+              "xcore inp inn clkc t4 t3 t2 t1 t0 en dp dn md vdd 0 core"]
     wave = conditions.folder / f"{name}.txt"
     probes = " ".join(PROBES[n] for n in WAVE_NAMES)
     stop = cycles * PERIOD
