@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all rtl inputs test pytest signoff pending halfstep clean
+.PHONY: all rtl inputs test pytest signoff pending halfstep vref crossings drift clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_sine --corner tt
@@ -40,6 +40,24 @@ halfstep: rtl
 	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 --at tran_step=100e-12 --out build/halfstep/trim_half
 	$(SIGNOFF) sim signoff/ambit.toml adc_dc --corner tt --out build/halfstep/full
 	$(SIGNOFF) sim signoff/ambit.toml adc_dc --corner tt --at tran_step=25e-12 --out build/halfstep/half
+
+# Converter benches with the reference behind 0.5 ohm and a 2 nH bond wire
+vref: rtl
+	$(SIGNOFF) sim signoff/ambit.toml adc_dc adc_sine --corner tt,ss_cold,ff_hot -j 6 \
+		--at vref_res=0.5 --at vref_wire=2e-9 --out build/vref
+
+# Trim at the eight vertices of process, supply and temperature
+crossings:
+	$(SIGNOFF) sim signoff/ambit.toml trim --corner ss_cold,ff_hot --samples 0 -j 8 \
+		--at vdd=1.6,1.95 --at temp=-40,85 --out build/crossings
+
+# Boundary at the code trimmed at tt, 1.8 V and 27 C, with supply and temperature moved
+drift:
+	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 --out build/drift/trimmed
+	code=$$(sed -n 's/^code = //p' build/drift/trimmed/spec/trim/tt/command.log); \
+	test -n "$$code" || { echo "drift: no trimmed code"; exit 1; }; \
+	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 -j 8 --at fixed_code=$$code \
+		--at vdd=1.6,1.8,1.95 --at temp=-40,27,85 --out build/drift/held
 
 clean:
 	rm -rf build

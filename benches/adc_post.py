@@ -50,6 +50,8 @@ def dc_figures(table, vdd):
     # Offset from the middle band's edges
     offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan])
     print(f"offset {offset * 1e3:.3f} mV, middle band half-width {half_width * 1e3:.3f} mV")
+    hold = adc.decision_hold(table, vdd)
+    print(f"decisions held {hold * 1e9:.3f} ns after the falling clk edge at least")
 
     # Errors after the offset is removed
     dc_errors = adc.code_errors(first + dc, offset)
@@ -60,11 +62,45 @@ def dc_figures(table, vdd):
     print(f"{edges} sampling edges in comparison cycles")
 
     print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"middle_half_width_mv = {half_width * 1e3:.4f}")
+    print(f"decision_hold_ns = {hold * 1e9:.4f}")
     print(f"code_error = {adc.worst_magnitude(dc_errors)}")
     print(f"first_error = {abs(dc_errors[0])}")
     print(f"band_errors = {sum(1 for e in centre_errors if e != 0)}")
     print(f"eoc_errors = {record.eoc_errors}")
     print(f"undecided_edges = {undecided}")
+
+
+def idle_figures(table, vdd):
+    period = adc.clock_period(table, vdd)
+    time = adc.signal(table, "time")
+    restarts = adc.crossings(time, adc.signal(table, "en"), vdd / 2, rising=True)
+    if len(restarts) != len(adc_plan.IDLE_INPUTS):
+        raise adc.WaveformError(f"en rose {len(restarts)} times, {len(adc_plan.IDLE_INPUTS)} planned")
+    record = adc.read_conversions(table, vdd, period, restarts)
+    conversions = record.conversions
+    planned = adc_plan.idle_sequence()
+    print(f"read {len(conversions)} conversions against {len(planned)} planned")
+    if len(conversions) != len(planned):
+        raise adc.WaveformError("the conversions do not match the idle plan")
+
+    # Pair conversions with the plan in order
+    values = [value for value, _ in planned]
+    for conv, value in zip(conversions, values):
+        if abs(conv.vdiff - value) > INPUT_TOLERANCE:
+            raise adc.WaveformError(f"conversion at {conv.sample_time * 1e6:.3f} us sampled "
+                                    f"{conv.vdiff * 1e3:.4f} mV, planned {value * 1e3:.4f} mV")
+    after_idle = conversions[:len(adc_plan.IDLE_INPUTS)]
+    scan = conversions[len(adc_plan.IDLE_INPUTS):]
+
+    # Offset from the middle band's edges, then errors of the conversions after idle
+    offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan])
+    print(f"offset {offset * 1e3:.3f} mV, middle band half-width {half_width * 1e3:.3f} mV")
+    errors = adc.code_errors(after_idle, offset)
+    for conv, error in zip(after_idle, errors):
+        print(f"  after idle: input {conv.vdiff * 1e3:10.4f} mV  code {conv.code:3d}  error {error:+d}")
+    print(f"idle_error = {adc.worst_magnitude(errors)}")
+    print(f"eoc_errors = {record.eoc_errors}")
 
 
 def sine_figures(table, vdd, count):
@@ -105,7 +141,7 @@ def mode_figures(table, vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["dc", "sine", "mode"])
+    parser.add_argument("mode", choices=["dc", "idle", "sine", "mode"])
     parser.add_argument("--file", help="waveform file in the run folder")
     parser.add_argument("--count", type=int, default=32, help="conversions in the sine record")
     args = parser.parse_args()
@@ -115,6 +151,8 @@ def main():
         table = adc.load_table(run_folder() / name)
         if args.mode == "dc":
             dc_figures(table, vdd)
+        elif args.mode == "idle":
+            idle_figures(table, vdd)
         elif args.mode == "sine":
             sine_figures(table, vdd, args.count)
         else:

@@ -9,7 +9,13 @@ rvdd vdd_src vdd 1
 vvdds vdds_src 0 {vdd}
 rvdds vdds_src vdds 1
 vvref vref_src 0 1.2
-rvref vref_src vref 10
+rvref vref_src vref_pin {vref_res}
+lvref vref_pin vref {vref_wire}
+
+* Source resistance and bond wire of the reference; make vref sets 0.5 ohm
+* and 2 nH
+.param vref_res = 10
+.param vref_wire = 0
 
 * Coherent tone: 15 cycles in 32 conversions at 10 MS/s, 1.08 V peak differential
 vinp_src inp 0 sin(0.9 0.54 4.6875meg 0 0 0)

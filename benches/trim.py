@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -33,6 +34,12 @@ COMMON_MODES = {
 }
 
 
+def fixed_code():
+    """Code held by a drift run (bench parameter fixed_code), or None to search."""
+    value = os.environ.get("SIGNOFF_FIXED_CODE")
+    return None if value is None else int(float(value))
+
+
 def progress(message):
     print(f"trim: {message}", file=sys.stderr, flush=True)
 
@@ -40,7 +47,10 @@ def progress(message):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--step-ps", type=float, default=bd.default_step_ps(), help="largest time step of the transients")
+    parser.add_argument("--code", type=int, default=fixed_code(), help="measure at this code instead of searching")
     args = parser.parse_args()
+    if args.code is not None and not 0 <= args.code <= 31:
+        raise bd.MeasureError(f"code {args.code} is outside 0 to 31")
     began = time.time()
     conditions = bd.Conditions.from_environment(args.step_ps * 1e-12)
 
@@ -64,6 +74,9 @@ def main():
     # predict widths from the fit, then correct them by each measured band
     predicted = {code: PRIOR * 2 * math.exp((td - delay) / tau) for code, delay in delays.items()}
     code, ladder, relative = bd.pick_code(predicted), bd.WIDE_LADDER, COARSE
+    if args.code is not None:
+        code = args.code
+        progress("holding code %d" % code)
     widths, histories, seen = {}, {}, {}
     for attempt in range(4):
         progress("measuring the band at code %d" % code)
@@ -75,6 +88,8 @@ def main():
         progress("code %d: %.3f mV below, %.3f mV above" % (code, below * 1e3, above * 1e3))
         scale = widths[code] / predicted[code]
         predicted = {c: w * scale for c, w in predicted.items()}
+        if args.code is not None:
+            break
 
         # go to the predicted code, else to the neighbour across the target
         # unless its predicted band is clearly the worse pick

@@ -87,12 +87,13 @@ def value_at(table, name, when):
     return np.interp(when, signal(table, "time"), signal(table, name))
 
 
-def read_conversions(table, vdd, period):
+def read_conversions(table, vdd, period, restarts=()):
     """Decode every conversion that eoc marks, with the input held at its sampling edge.
 
     A conversion is counted as an eoc error when its eoc does not follow the
     previous one by exactly ten clock periods (to a tenth of a period), or when
     a code bit sits between 20 % and 80 % of vdd half a period after eoc rises.
+    The spacing is not judged across a restart (a rising edge of en).
     """
     time = signal(table, "time")
     record = Record()
@@ -100,6 +101,8 @@ def read_conversions(table, vdd, period):
     trk_falls = crossings(time, signal(table, "trk"), vdd / 2, rising=False)
     previous = None
     for eoc_time in eoc_rises:
+        if previous is not None and any(previous < start < eoc_time for start in restarts):
+            previous = None
         if previous is not None:
             spacing = (eoc_time - previous) / period
             if abs(spacing - FRAME_CLOCKS) > 0.1:
@@ -149,6 +152,43 @@ def count_undecided(table, vdd):
                 undecided += 1
                 break
     return undecided, edges
+
+
+def decision_hold(table, vdd, share=0.1):
+    """Shortest time from a falling clk edge of a comparison cycle to the first move of dp, dn or md.
+
+    A move is a departure by more than share of vdd from the level held at the
+    edge, linearly interpolated. Outputs that hold for a whole period count as
+    one period.
+    """
+    time = signal(table, "time")
+    period = clock_period(table, vdd)
+    clk_falls = crossings(time, signal(table, "clk"), vdd / 2, rising=False)
+    outputs = [signal(table, name) for name in ("dp", "dn", "md")]
+    holds = []
+    for edge in clk_falls:
+        if edge - period / 4 < time[0] or edge + period > time[-1]:
+            continue
+        if value_at(table, "clkc", edge - period / 4) < vdd / 2:
+            continue
+        hold = period
+        start = np.searchsorted(time, edge, side="right")
+        stop = np.searchsorted(time, edge + period, side="right")
+        for values in outputs:
+            level = float(np.interp(edge, time, values))
+            away = np.abs(values[start:stop] - level) - share * vdd
+            moved = np.nonzero(away > 0)[0]
+            if moved.size == 0:
+                continue
+            index = start + moved[0]
+            before = abs(values[index - 1] - level) - share * vdd
+            fraction = -before / (away[moved[0]] - before) if away[moved[0]] != before else 1.0
+            when = time[index - 1] + min(max(fraction, 0.0), 1.0) * (time[index] - time[index - 1])
+            hold = min(hold, max(when, edge) - edge)
+        holds.append(hold)
+    if not holds:
+        raise WaveformError("no comparison cycle to time the decision hold")
+    return min(holds)
 
 
 def clock_period(table, vdd):

@@ -115,11 +115,13 @@ module ambit_seq (
             end
         end
 
-        // Return to tracking after b7 and while idle
+        // Return to tracking after b7, and open the switches while idle
         // Tracking restarts at the falling edge of clock 10, right after b7
-        // is sampled, which gives the sampler 35 ns instead of 25 ns.
+        // is sampled, which gives the sampler 30 ns instead of 25 ns. The
+        // boosted sampler gates float while trk is high, so the switches
+        // idle open and the first frame sets the boost up afresh.
         if (boundary) begin
-            trk_next    = 1'b1;
+            trk_next    = en_sync;
             cmp_en_next = 1'b0;
             sp_next     = TRACK_STATE;
             sn_next     = TRACK_STATE;

@@ -178,3 +178,51 @@ def test_missing_signal_fails():
     table = adc.load_table(CASES / "short_waveform.txt")
     with pytest.raises(adc.WaveformError):
         adc.signal(table, "eoc")
+
+
+def hold_table(moves, comparison=(True, True, True)):
+    """Three clock cycles whose outputs move at the given delays after each falling clk edge.
+
+    moves holds one (signal, delay) per cycle; comparison marks the cycles with clkc high.
+    """
+    step = 10e-12
+    time = np.arange(0, 4 * PERIOD, step)
+    phase = time % PERIOD
+    clk = np.where(phase < PERIOD / 2 - step / 2, VDD, 0.0)
+    clkc = np.zeros_like(time)
+    outputs = {name: np.zeros_like(time) for name in ("dp", "dn", "md")}
+    for cycle, ((name, delay), compared) in enumerate(zip(moves, comparison)):
+        rise = cycle * PERIOD
+        if compared:
+            clkc[(time >= rise + 0.5e-9) & (time < rise + PERIOD / 2 + 0.5e-9)] = VDD
+        edge = rise + PERIOD / 2
+        outputs[name][(time >= rise + 1e-9) & (time < edge + delay)] = VDD
+    table = {"time": time, "clk": clk, "clkc": clkc}
+    table.update(outputs)
+    return table
+
+
+def test_decision_hold_is_the_shortest_of_the_cycles():
+    print("timing outputs that clear 0.3, 1.5 and 2.0 ns after the sampling edge")
+    moves = [("dp", 1.5e-9), ("dn", 0.3e-9), ("md", 2.0e-9)]
+    assert adc.decision_hold(hold_table(moves), VDD) == pytest.approx(0.3e-9, abs=0.02e-9)
+    reversed_moves = moves[::-1]
+    assert adc.decision_hold(hold_table(reversed_moves), VDD) == pytest.approx(0.3e-9, abs=0.02e-9)
+
+
+def test_decision_hold_ignores_cycles_without_a_comparison():
+    moves = [("dp", 1.5e-9), ("dn", 0.3e-9), ("md", 2.0e-9)]
+    table = hold_table(moves, comparison=(True, False, True))
+    assert adc.decision_hold(table, VDD) == pytest.approx(1.5e-9, abs=0.02e-9)
+
+
+def test_decision_hold_without_a_comparison_fails():
+    moves = [("dp", 1.5e-9), ("dn", 0.3e-9), ("md", 2.0e-9)]
+    with pytest.raises(adc.WaveformError):
+        adc.decision_hold(hold_table(moves, comparison=(False, False, False)), VDD)
+
+
+def test_restart_forgives_only_the_gap_after_it():
+    table = synthetic_table([10, 20, 30, 40], [0, 0, 0, 0], eoc_gap=11)
+    record = adc.read_conversions(table, VDD, PERIOD, restarts=[15 * PERIOD])
+    assert record.eoc_errors == 2
