@@ -1,11 +1,15 @@
 # AMBIT
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(wildcard layout/*.tcl)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all rtl inputs test pytest signoff pending halfstep vref crossings drift clean
+.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref crossings drift clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_sine --corner tt
@@ -13,6 +17,16 @@ all: rtl
 
 rtl:
 	$(MAKE) -C rtl
+
+# Draw the core in Magic from the kit's device generators
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(LAYOUT)
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 \
+		|| { tail -20 build/layout/core.log; exit 1; }
+	grep -q "^core: wrote" build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
+	@grep "^core:" build/layout/core.log
 
 inputs:
 	$(PYTHON) benches/adc_plan.py
@@ -22,7 +36,7 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(RUN_CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; status=$$?; \

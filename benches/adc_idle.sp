@@ -11,8 +11,7 @@ rvdds vdds_src vdds 1
 vvref vref_src 0 1.2
 rvref vref_src vref 10
 
-* inputs through the source resistance, and en low for 20 us before each of
-* the first three conversions
+* inputs through the source resistance, and en low for the first 20 us
 .include adc_idle_inputs.inc
 rinp inp vinp 1k
 rinn inn vinn 1k
@@ -31,9 +30,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(en) v(xadc.dp) v(xadc.dn) v(xadc.md) v(xadc.xsampler.gp) v(xadc.xsampler.gn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-* The step is capped at 200 ps and the output not interpolated, so that the
+* The step is capped at 1 ns and the output not interpolated, so that the
 * idle stretches cost little
-tran 50p 61.5u 0 200p
+tran 50p 21.8u 0 1n
 wrdata adc_idle.txt v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(en) v(xadc.dp) v(xadc.dn) v(xadc.md) v(xadc.xsampler.gp) v(xadc.xsampler.gn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -36,16 +36,15 @@ BAND_CENTRES = [0.0, 0.6, -0.3, 0.15, -0.075, 0.0375, -0.01875,
 
 COMMON_MODE = 0.9
 
-# Conversions after en has been low for IDLE_TIME, as (differential input,
-# common mode): each stresses the PMOS side of one leg, and the last is near
-# full scale with the common mode 50 mV high.  en stays high for one frame
-# after the first two, and then for the offset scan that follows the third.
+# The idle bench holds en low for IDLE_TIME, then converts IDLE_INPUTS as
+# (differential input, common mode) and the offset scan IDLE_SCAN.  The first
+# conversion after the idle time is near full scale with the common mode 50 mV
+# high, which needs the boosted PMOS on the positive leg and the boosted NMOS
+# on the negative one.
 IDLE_TIME = 20e-6
-IDLE_INPUTS = [(1.0, 0.9), (-1.0, 0.9), (1.08, 0.95)]
+IDLE_INPUTS = [(1.08, 0.95), (-1.0, 0.9), (1.0, 0.9)]
 IDLE_SCAN = [round(-7.5e-3 + 1.25e-3 * k, 7) for k in range(13)]
-ENABLE_TO_SAMPLE = FIRST_SAMPLE - 40e-9
-ENABLE_TIME = 60e-9
-INPUT_AFTER_SAMPLE = 200e-9
+IDLE_ENABLE = IDLE_TIME + 40e-9
 
 
 def sequence():
@@ -73,40 +72,26 @@ def idle_sequence():
 
 
 def idle_stop_time():
-    return (len(IDLE_INPUTS) * IDLE_TIME + ENABLE_TO_SAMPLE
-            + (len(IDLE_SCAN) + 1.5) * FRAME)
+    return IDLE_ENABLE - 40e-9 + FIRST_SAMPLE + (len(idle_sequence()) + 0.5) * FRAME
 
 
 def idle_points():
     """PWL points of the two legs and of en for the idle bench."""
-    legs = {1: [], -1: []}
-    enable = [(0.0, 0.0)]
     conversions = idle_sequence()
-    samples = []
-    for index in range(len(IDLE_INPUTS)):
-        rise = (index + 1) * IDLE_TIME
-        enable += [(rise, 0.0), (rise + EDGE / 10, 1.0)]
-        if index + 1 < len(IDLE_INPUTS):
-            enable += [(rise + ENABLE_TIME, 1.0), (rise + ENABLE_TIME + EDGE / 10, 0.0)]
-        samples.append(rise + ENABLE_TO_SAMPLE)
-    for index in range(len(IDLE_SCAN)):
-        samples.append(samples[len(IDLE_INPUTS) - 1] + (index + 1) * FRAME)
-
-    # move each input well after the previous sample, or after the last decision in the scan
+    first_sample = IDLE_ENABLE - 40e-9 + FIRST_SAMPLE
+    legs = []
     for sign in (1, -1):
         value, common = conversions[0]
-        points = legs[sign]
-        points.append((0.0, common + sign * value / 2))
+        points = [(0.0, common + sign * value / 2)]
         for index in range(1, len(conversions)):
-            if index < len(IDLE_INPUTS):
-                change = samples[index - 1] + INPUT_AFTER_SAMPLE
-            else:
-                change = samples[index - 1] + STEP_AFTER_SAMPLE
+            change = first_sample + (index - 1) * FRAME + STEP_AFTER_SAMPLE
             old, old_common = conversions[index - 1]
             new, new_common = conversions[index]
             points.append((change, old_common + sign * old / 2))
             points.append((change + EDGE, new_common + sign * new / 2))
-    return legs[1], legs[-1], enable
+        legs.append(points)
+    enable = [(0.0, 0.0), (IDLE_ENABLE, 0.0), (IDLE_ENABLE + EDGE / 10, 1.0)]
+    return legs[0], legs[1], enable
 
 
 def write_idle_include(path):

@@ -75,8 +75,8 @@ def idle_figures(table, vdd):
     period = adc.clock_period(table, vdd)
     time = adc.signal(table, "time")
     restarts = adc.crossings(time, adc.signal(table, "en"), vdd / 2, rising=True)
-    if len(restarts) != len(adc_plan.IDLE_INPUTS):
-        raise adc.WaveformError(f"en rose {len(restarts)} times, {len(adc_plan.IDLE_INPUTS)} planned")
+    if len(restarts) != 1:
+        raise adc.WaveformError(f"en rose {len(restarts)} times, once planned")
     record = adc.read_conversions(table, vdd, period, restarts)
     conversions = record.conversions
     planned = adc_plan.idle_sequence()

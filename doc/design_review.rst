@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported the faults that they could
-show. A second reading of the plan and the specification added cases 14 to 16.
+show. A second reading of the plan and the specification added cases 14 to 16,
+and a review of the first whole-circuit design, its netlists, benches and CI
+waveforms, added cases 17 to 23.
 The table gives each failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Items marked open are listed in
 ``signoff/pending`` with the run that will cover them.
@@ -152,6 +154,65 @@ none, and the test or run that covers it. Items marked open are listed in
      - dp, dn and md may be valid only 4.5 ns after clk and clear at 5.3 ns,
        which a generic 2 ns input delay in the flow does not constrain.
      - serious
-     - The flow constrains dp, dn and md to arrive 4.5 ns and hold until
-       5.3 ns after the rising edge, with the clock tree propagated.
+     - The flow constrains dp, dn and md to arrive 4.5 ns after the rising
+       edge and to hold for the decision hold that adc_dc measures (case 19),
+       with the clock tree propagated.
      - Open: seq_flow is not built.
+   * - 17
+     - The sequencer held trk high while en was low, so the boosted sampler
+       gates floated. At ff_hot gp rose from -0.25 V to 0.97 V in 1 us and to
+       1.95 V in 20 us, and the first conversion after an idle time sampled
+       through the NMOS alone.
+     - blocker
+     - The sequencer holds trk low while idle, so the switches idle open with
+       their gates driven, and the boost is set up afresh when the first
+       frame tracks (30 ns, as in every frame).
+     - adc_idle: en low for 20 us, then 1.08 V at 0.95 V common mode, -1.0 V
+       and +1.0 V, within 1 code after the offset is removed (row
+       idle_conversions, every corner).
+   * - 18
+     - Every bench fed vref from an ideal 1.2 V through 10 ohm, while
+       comparison 1 draws about 1 pC from vref.
+     - minor
+     - None needed in the circuit; the pin's requirement is stated in the
+       README's pin table.
+     - ``make vref``: adc_dc and adc_sine with 0.5 ohm and 2 nH at every
+       corner, recorded in ``doc/runs.md``.
+   * - 19
+     - The detector cleared dp, dn and md when clkc fell, 0.40 ns after the
+       sequencer's sampling edge at ff_hot, inside the hold time that a
+       synthesised clock tree needs.
+     - serious
+     - The decision latches and a new deadline flag clear in a short pulse
+       after clkc rises, so the decision holds until the next comparison
+       starts.
+     - Row decision_hold in adc_dc, at least 1.0 ns at every corner.
+   * - 20
+     - The sampler bench drove trk and the DAC controls from kit buffers on a
+       fixed 1.8 V and loaded each top plate with 5 fF.
+     - serious
+     - The bench drives them from buf_4 cells on the converter's supply with
+       the top's wire estimates, and loads the top plates with the core.
+     - Sampler bench rows and goals, rerecorded in ``signoff/pending``.
+   * - 21
+     - The converter benches' trim codes were typed in by supply, and nothing
+       compared them with the trim bench's code on the same netlist.
+     - serious
+     - adc_dc prints the middle band's half-width from its offset scan, and
+       ``benches/trim_pins.inc`` carries the trim bench's codes for the
+       netlist that CI simulates.
+     - Row middle_band, 2.3 to 7.0 mV at every corner.
+   * - 22
+     - adc_dc had nine DC inputs besides the first conversion.
+     - minor
+     - Ten DC inputs, four within 1.5 mV of a transition.
+     - Row dc_inputs.
+   * - 23
+     - The trim needed codes 2 to 14 over the crossings, and code 2 at ff,
+       1.6 V, 85 C sat on the specification's lower limit.
+     - serious
+     - The delay line's range was moved so that every vertex needs a code
+       within 5 to 26.
+     - ``make crossings`` (the eight vertices) and ``make drift`` (the
+       boundary at a fixed code over supply and temperature), recorded in
+       ``doc/runs.md``.
