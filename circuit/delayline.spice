@@ -3,112 +3,100 @@
 .subckt delayline start t4 t3 t2 t1 t0 en dl vdd vss
 
 * enable
-xien_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
-xien_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
-xsw vb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops under 20 mV at the 16 uA of both branches
+xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
+xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
+xhead vb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds both bias strings
 
-* Both bias branches hang from vdd, not the reference, so their current falls with the
-* supply and with the NMOS threshold the way the comparator's speed does.
+* Both strings hang from vdd, so the starving current falls with the supply and
+* with the NMOS threshold the way the comparator's speed does. The stage delay
+* is set by the string resistance over the diode headroom, so a fine step
+* depends only on the unit resistor and is the same at every code.
 
-* coarse bias, about 10 uA at tt
-xrc0 vb rc1 vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 2 x 28 kohm sets the coarse stage near 8 fine steps
-xrc1 rc1 nbc vss sky130_fd_pr__res_high_po w=0.35 l=30 $ second half of the coarse resistor
-xdc nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode gives the stages a 24:1 mirror at low bias current
-xkc vss nbc vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 250 fF holds nbc against stage kickback and still settles in 20 ns
-xpdc nbc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamps the bias off when en is low
+* fine bias, binary string shorted by t2..t0 low
+xrf4 vb f2 vss sky130_fd_pr__res_high_po_0p35 l=80.82 $ four units, 76 kohm with one head
+xrf2 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=39.91 $ two units, 38 kohm
+xrf1 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=19.46 $ unit of 19 kohm, one fine step
+xrf0 f4 nbf vss sky130_fd_pr__res_high_po_0p35 l=112.03 $ 105 kohm base sets the delay at code 0
+xsw2 vb t2 f2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt, about 5 % of a unit when on at 1.6 V
+xsw1 f2 t1 f3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw2
+xsw0 f3 t0 f4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw2
+xdf nbf nbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8:1 into the starving devices, small so the bias settles fast
+xzf nbf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the bias off while en is low
 
-* fine bias, binary resistor string shorted by t2..t0 low
-xru0 vb rf2_1 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ unit of 34 kohm, one fine step of about 0.3 tau
-xru1 rf2_1 rf2_2 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ unit
-xru2 rf2_2 rf2_3 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ unit
-xru3 rf2_3 rf1 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ unit
-xsw2 rf1 t2 vb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 0.5 kohm on, so bit weights stay binary within 3%
-xru4 rf1 rf1_1 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ unit
-xru5 rf1_1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ unit
-xsw1 rf2 t1 rf1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xsw2
-xru6 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ unit
-xsw0 rf3 t0 rf2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xsw2
-xr00 rf3 r0_1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 2 x 38 kohm base sets the fine stage delay at code 0
-xr01 r0_1 nbf vss sky130_fd_pr__res_high_po w=0.35 l=40 $ second half of the base
-xdf nbf nbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xdc
-xkf vss nbf vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xkc
-xpdf nbf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamps the bias off when en is low
+* coarse bias, a copy of the fine string at a fixed code
+xrc vb nbc vss sky130_fd_pr__res_high_po_0p35 l=68.98 $ 65 kohm makes a coarse stage about eight fine steps
+xdc nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same diode as xdf
+xzc nbc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the bias off while en is low
 
-* The starving device sits above its switch, so the node between them is
-* already low when the edge arrives and the bias sees little kickback.
+* The switch sits above the starving device, whose drain is pulled to vss
+* while the stage is reset. Every comparison then starts from the same node
+* voltages, however long clkc was low, and the bias nodes see only the small
+* drain-gate charge. Each stage is one starved fall and a restoring inverter.
 
-* fine stage, started by clkc
-xfp fb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets fb well inside the low half of clkc
-xfs fb nbf fs vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 24x the diode, about 40 uA at mid code while fb falls
-xfn fs start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, well above the starving current
-xfrp fo fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-Vt trips near 1.1 V, so little of the swing is wasted
-xfrn fo fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, only resets the output
+* coarse stage 1, started by clkc
+xc1p c1b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets c1b well inside the low half of clkc
+xc1n c1b start c1s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, well above the starving current
+xc1s c1s nbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow drain keeps the charge shared with c1b small
+xc1rp o1 c1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vt trips high, so most of the fall is starved
+xc1rn o1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, only resets the output
 
-* The stage ahead of tap 0 is a coarse stage with its starving gate on vdd.
-* It gives tap 0 the same fixed edge as the other taps, so the fine step does
-* not depend on the tap.
+* coarse stage 2
+xc2p c2b o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc1p
+xc2n c2b o1 c2s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc1n
+xc2s c2s nbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc1s
+xc2rp o2 c2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc1rp
+xc2rn o2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xc1rn
 
-* unstarved stage, tap 0
-xup ub fo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc0p
-xus ub vdd us vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same device as xc0s, fully on
-xun us fo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc0n
-xurp uo ub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc0rp
-xurn uo ub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xc0rn
-xutp a0 ub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc0tp
-xutn a0 ub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xc0tn
+* coarse stage 3
+xc3p c3b o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc1p
+xc3n c3b o2 c3s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc1n
+xc3s c3s nbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc1s
+xc3rp o3 c3b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc1rp
+xc3rn o3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xc1rn
+xd3p vdd o3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummy gate, loads o3 like a next stage
+xd3n vss o3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummy gate, loads o3 like a next stage
 
-* The starving device sits above its switch, so the node between them is
-* already low when the edge arrives and the bias sees little kickback.
+* Taps are taken from the sharp stage outputs through their own inverters, so
+* the mux load never reaches the chain and every tap edge looks alike.
 
-* coarse stage 0, tap 1
-xc0p c0b uo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets c0b well inside the low half of clkc
-xc0s c0b nbc c0s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 24x the diode, about 55 uA while c0b falls
-xc0n c0s uo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, well above the starving current
-xc0rp c0o c0b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-Vt trips near 1.1 V, so little of the swing is wasted
-xc0rn c0o c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, only resets the output
-xc0tp a1 c0b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own tap driver keeps the mux load off the chain
-xc0tn a1 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, only resets the tap
-
-* coarse stage 1, tap 2
-xc1p c1b c0o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc0p
-xc1s c1b nbc c1s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xc0s
-xc1n c1s c0o vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc0n
-xc1rp c1o c1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc0rp
-xc1rn c1o c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xc0rn
-xc1tp a2 c1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc0tp
-xc1tn a2 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xc0tn
-
-* coarse stage 2, tap 3
-xc2p c2b c1o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc0p
-xc2s c2b nbc c2s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xc0s
-xc2n c2s c1o vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc0n
-xc2rp c2o c2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half-size dummy load offsets the bias droop left by the stages before
-xc2rn c2o c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ part of the dummy load
-xc2tp a3 c2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc0tp
-xc2tn a3 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xc0tn
+* tap drivers
+xt0p a0 start vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 1.2x the others, offsets the slower clkc edge
+xt0n a0 start vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ as xt0p
+xt1p a1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives two pass gates and the buffer
+xt1n a1 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xt1p
+xt2p a2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xt1p
+xt2n a2 o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xt1p
+xt3p a3 o3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xt1p
+xt3n a3 o3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xt1p
 
 * tap select
 xi3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
 xi3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
 xi4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
 xi4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, minimum size
-xm0n m01 t3b a0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ every tap passes two gates, so only the chain sets the steps
-xm0p m01 t3 a0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm1n m01 t3 a1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm1p m01 t3b a1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm2n m23 t3b a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm2p m23 t3 a2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm3n m23 t3 a3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm3p m23 t3b a3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm4n tap t4b m01 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm4p tap t4 m01 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm5n tap t4 m23 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
-xm5p tap t4b m23 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xm0n
+xm0n m01 t3b a0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-Vt conducts at mid-rail at ss, 1.6 V, -40 C
+xm0p m01 t3 a0 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xm0n
+xm1n m01 t3 a1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm0n
+xm1p m01 t3b a1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xm0n
+xm2n m23 t3b a2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm0n
+xm2p m23 t3 a2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xm0n
+xm3n m23 t3 a3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm0n
+xm3p m23 t3b a3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xm0n
+xm4n tap t4b m01 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm0n
+xm4p tap t4 m01 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xm0n
+xm5n tap t4 m23 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm0n
+xm5p tap t4b m23 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ as xm0n
 
-* output buffer
-xo1p ob tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sharpens the slow mux edge
-xo1n ob tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xo1p
-xo2p dl ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the detector's deadline gate
-xo2n dl ob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xo2p
+* The fine stage comes last and sees the same buffered edge from every tap, so
+* its steps do not depend on the tap.
+
+* fine stage, drives dl
+xgp go tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharpens the mux edge for the fine switch
+xgn go tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgp
+xfp fb go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc1p
+xfn fb go fs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xc1n
+xfs fs nbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc1s
+xfrp dl fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc1rp, drives the detector's deadline gate
+xfrn dl fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets dl well before the next comparison
 
 .ends delayline
