@@ -8,23 +8,22 @@ xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xhead vb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds both bias strings
 
 * Both strings hang from vdd, so the starving current falls with the supply and
-* with the NMOS threshold the way the comparator's speed does. The stage delay
-* is set by the string resistance over the diode headroom, so a fine step
-* depends only on the unit resistor and is the same at every code.
+* with the NMOS threshold the way the comparator's speed does. A stage delay
+* follows the string resistance, so every fine step is one unit resistor.
 
 * fine bias, binary string shorted by t2..t0 low
 xrf4 vb f2 vss sky130_fd_pr__res_high_po_0p35 l=80.82 $ four units, 76 kohm with one head
 xrf2 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=39.91 $ two units, 38 kohm
 xrf1 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=19.46 $ unit of 19 kohm, one fine step
-xrf0 f4 nbf vss sky130_fd_pr__res_high_po_0p35 l=112.03 $ 105 kohm base sets the delay at code 0
-xsw2 vb t2 f2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt, about 5 % of a unit when on at 1.6 V
+xrf0 f4 nbf vss sky130_fd_pr__res_high_po_0p35 l=91.58 $ 86 kohm base sets the delay at code 0
+xsw2 vb t2 f2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt, still well on at 1.6 V and -40 C
 xsw1 f2 t1 f3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw2
 xsw0 f3 t0 f4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw2
 xdf nbf nbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8:1 into the starving devices, small so the bias settles fast
 xzf nbf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the bias off while en is low
 
-* coarse bias, a copy of the fine string at a fixed code
-xrc vb nbc vss sky130_fd_pr__res_high_po_0p35 l=68.98 $ 65 kohm makes a coarse stage about eight fine steps
+* coarse bias, same resistor and diode as the fine string
+xrc vb nbc vss sky130_fd_pr__res_high_po_0p35 l=71.13 $ 67 kohm makes a coarse stage about eight fine steps
 xdc nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same diode as xdf
 xzc nbc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the bias off while en is low
 
@@ -37,7 +36,7 @@ xzc nbc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xc1p c1b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets c1b well inside the low half of clkc
 xc1n c1b start c1s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, well above the starving current
 xc1s c1s nbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow drain keeps the charge shared with c1b small
-xc1rp o1 c1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vt trips high, so most of the fall is starved
+xc1rp o1 c1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vt trips early in the starved fall
 xc1rn o1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, only resets the output
 
 * coarse stage 2
@@ -98,5 +97,12 @@ xfn fb go fs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 xfs fs nbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc1s
 xfrp dl fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc1rp, drives the detector's deadline gate
 xfrn dl fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets dl well before the next comparison
+
+* wiring
+cwnbf nbf vss 3f $ wire estimate, fine bias to the fine stage
+cwnbc nbc vss 5f $ wire estimate, coarse bias along the chain
+cwm01 m01 vss 1f $ wire estimate
+cwm23 m23 vss 1f $ wire estimate
+cwtap tap vss 2f $ wire estimate, mux to the fine stage
 
 .ends delayline
