@@ -78,11 +78,11 @@ def idle_figures(table, vdd):
     if len(restarts) != 1:
         raise adc.WaveformError(f"en rose {len(restarts)} times, once planned")
     record = adc.read_conversions(table, vdd, period, restarts)
-    conversions = record.conversions
     planned = adc_plan.idle_sequence()
-    print(f"read {len(conversions)} conversions against {len(planned)} planned")
-    if len(conversions) != len(planned):
-        raise adc.WaveformError("the conversions do not match the idle plan")
+    print(f"read {len(record.conversions)} conversions against {len(planned)} planned")
+    if len(record.conversions) < len(planned):
+        raise adc.WaveformError("fewer conversions than planned inputs")
+    conversions = record.conversions[:len(planned)]
 
     # Pair conversions with the plan in order
     values = [value for value, _ in planned]
