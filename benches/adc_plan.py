@@ -67,8 +67,13 @@ def pwl_points(values, sign):
 
 
 def idle_sequence():
-    """Every conversion of the idle bench in order, as (differential, common mode)."""
-    return IDLE_INPUTS + [(value, COMMON_MODE) for value in IDLE_SCAN]
+    """Every conversion of the idle bench in order, as (differential, common mode).
+
+    The scan's first input is converted once more ahead of the scan, because
+    the step from +1.0 V has not settled fully in one frame at ss_cold.
+    """
+    scan = [(value, COMMON_MODE) for value in IDLE_SCAN]
+    return IDLE_INPUTS + scan[:1] + scan
 
 
 def idle_stop_time():

@@ -91,7 +91,7 @@ def idle_figures(table, vdd):
             raise adc.WaveformError(f"conversion at {conv.sample_time * 1e6:.3f} us sampled "
                                     f"{conv.vdiff * 1e3:.4f} mV, planned {value * 1e3:.4f} mV")
     after_idle = conversions[:len(adc_plan.IDLE_INPUTS)]
-    scan = conversions[len(adc_plan.IDLE_INPUTS):]
+    scan = conversions[len(adc_plan.IDLE_INPUTS) + 1:]
 
     # Offset from the middle band's edges, then errors of the conversions after idle
     offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan])

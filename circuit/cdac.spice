@@ -95,12 +95,8 @@ xn0 b0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xu0_0 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; unit
 cb0 b0 vss 2f ; wire estimate, bottom plate to substrate and routing
 
-* termination, two units of the smallest MIM in series
-* The top plate's own parasitic with the comparator's pair on it is about one
-* unit (36 fF at tt), so only 4.4 fF is left to add, which no single MIM
-* reaches. It centres the gain error between the cap corners.
-xterma top term sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; 8.8 fF, in series with xtermb
-xtermb term vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; 8.8 fF, in series with xterma
+* No termination capacitor: the top plate's own parasitic with the
+* comparator's pair on it is about one unit (36 fF at tt).
 
 * reference decoupling
 xdec0 vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 2 pF with the others, holds vref through a 32-unit step

@@ -22,6 +22,12 @@ d_cosim instance instead.
 **vlnggen output name.** `ngspice vlnggen` names its shared object after a
 `.v` file only. `rtl/Makefile` runs the same Verilator steps itself.
 
+**Boosted sampler gates floated while idle.** The sequencer held trk high while
+en was low, so the kick capacitors' charge leaked away: at ff_hot gp rose from
+-0.25 V to 1.95 V within 20 us and the first conversion after an idle time
+sampled through the NMOS alone. trk is now low while idle, with both gates
+driven, and the first frame sets the boost up afresh.
+
 ## Sampler and DAC
 
 **Plain gate misses the Ron spread at tt.** With half-size dummies, a low-Vt
@@ -65,6 +71,25 @@ to -0.17 V, and the stress did not fall. Reverted.
 
 **Missed switches in a bench.** The -1.08 V case of the sampler bench left two
 group controls unswitched. Fixed in the bench.
+
+**Sampler bench drove and loaded the sampler unlike the top.** Its kit buffers
+ran from a fixed 1.8 V and a 5 fF capacitor stood in for the comparator. With
+buf_4 cells on the converter's supply, the top's wire estimates and the core as
+the load, the top-plate parasitic rose by 4.4 fF (37.3 fF at ss_cold), the unit
+margin fell to -4.0 fF at ff_hot and the gain error there rose to 0.54 LSB8.
+
+**Termination centred between the cap corners.** The MIM units follow the cap
+corner (32 fF at ff_hot, 44 fF at ss_cold) while the parasitic does not, so the
+gain error spreads by about 0.65 LSB8. Without a termination the sampler bench
+read 0.28, 0.58 and 0.08 LSB8 at tt, ss_cold and ff_hot. Two 8.8 fF MIMs in
+series (4.4 fF, below the smallest single MIM) gave 0.05, 0.33 and 0.31 LSB8,
+but the whole converter then read inputs near 600 mV and 1.08 V one code high
+at tt and ff_hot, and two band centres missed at ff_hot. Without the
+termination adc_dc reads every band centre exactly at every corner, so the
+termination was removed, and the sampler bench's gain error at ss_cold (0.58
+LSB8) is left open. The two benches disagree by about 0.3 LSB8. The sampler
+bench holds the comparator in reset while the DAC switches and the converter
+does not, but no run has yet shown that this is the cause.
 
 ## Core
 
@@ -129,6 +154,62 @@ a side) cut the spread to 3.0 to 7.3 mV at tt over the same range.
 to 38 fF raised tau by 22 % at tt and 33 % at ss_cold but 15 % at ff_hot, so the
 largest step fell only from 0.60 to 0.50 tau there. Still open.
 
+**Decisions cleared at the sampling edge.** The detector cleared dp, dn and md
+while clkc was low, 0.40 ns after the sequencer's sampling edge at ff_hot. The
+latches now clear in a pulse after clkc rises. The first pulse (a 1 um gate
+against keepers of 0.5 um length, 173 ps wide) lifted qp and qd only to 1.2 V,
+so the keepers pulled them back and every comparison timed out. A 1.5 um
+pulse gate and keepers of 1 um length fixed tt. At ss_cold the deadline flag
+then still failed to set, because the long keepers loaded its inverter. The
+flag's keepers went back to 0.5 um, its inverter and reset device were made
+larger, and the pulse (260 ps at tt) ends at least 100 ps before the deadline
+at code 0 at every corner.
+
+**Wider input pair.** The pair sets about 70 % of the offset variance. 12 um a
+side (from 8 um) took sigma from 7.4 to 6.4 mV at ss_cold and added about
+4 fF to each top plate in hold.
+
+**Delay line range at one end.** With the new detector the codes ran from 0 to
+9 over the corners and vertices, code 0 at ff and 1.6 V. The fine stage moved
+to the end of the line, after the tap mux, and the unstarved tap-0 stage and
+the output buffer went, which shortened the fixed delay by about nine codes.
+The codes now run from 8 to 22.
+
+**Bias node slower than the clock.** With 250 fF on each bias node and a long
+diode at a few uA, the bias time constant was longer than the 10 ns period, so
+each cycle's kickback accumulated and steady clocking ran up to 0.9 tau faster
+than the first comparison. The switch now sits above the starving device, so
+no node floats, and a small 0.42/1.68 um diode with no decoupling settles
+within each cycle.
+
+**Mirror bias did not track the comparator.** A diode and starving device of
+equal length give a current that ignores the NMOS strength: the fine step was
+0.18 tau at ss_cold against 0.59 tau at ff_hot. A long diode (1.68 um) into
+short starving devices (0.5 um) fixed it.
+
+**Slow mux edge into a starved stage.** The fine stage took 420 ps at code 0
+and barely moved with the code, because the mux's slow edge gated the stage
+current. An inverter now stands between the mux and the fine stage.
+
+**Selected tap loaded by the mux.** The selected tap's driver took 145 ps
+against 51 ps unselected, and tap 0 (clkc) had no driver, so the step from code
+7 to 8 was about 1.4 tau too large. Every tap now comes from a stage output
+through its own inverter, and the last stage has a dummy load.
+
+**Standard-Vt pass gates at ss_cold.** The mux took 216 ps, because both
+devices sit near threshold at mid-rail at 1.6 V and -40 C. The pass gates are
+low-Vt.
+
+**Tap step grows with temperature.** About 20 ps of each coarse stage's fall is
+set by its input edge, which slows at 85 C, while the fine step has no such
+part. At ff, 1.95 V, -40 C three tap changes step back by about 0.1 tau, and at
+ff, 1.6 V, 85 C the largest step is 0.63 tau. Neither vertex has a row, and the
+trimmed boundary stays inside its window at both. Still open.
+
+**Regenerative feedback on the starved node.** A feedback NMOS on each starved
+node made the stages slower and dl failed to rise at code 31 at ss_cold.
+Rejected.
+
 ## Whole-converter benches
 
 **DC inputs moved while a conversion was in flight.** The DC bench's input plan
@@ -137,3 +218,35 @@ sequencer samples at 85.7 ns, so each input moved 20 ns after sampling, in the
 middle of the comparisons. A step there couples through the open switches into
 the held top plates. The inputs now move 1 ns after each frame's last decision,
 when tracking restarts, in adc_dc and adc_mode.
+
+## Layout
+
+**The generator ignores the box.** `sky130::*_draw` draws at the cell origin
+whatever the box, so every device landed at (0, 0). Each device kind is drawn
+once in a small cell of its own and placed with getcell.
+
+**One gate contact moves the device.** With a gate contact on one side only,
+the generator centres the device on its bounding box, so the gate is off the
+origin (-0.155 um for an nfet, +0.18 um for a 2 um pfet). The scripts read each
+drawn cell's gate, diffusion and contacts back instead of assuming them.
+
+**Gate pads fail metal1 area.** With viagate on, the generator's metal1 gate
+pads break met1.6 (0.067 against 0.083 um2). Gates are reached on li with viagate
+off.
+
+**Input stubs shorted inp to inn.** In two columns of the comparator's pair both
+rows ran their gate stubs to the far track and overlapped on metal1. The far
+stubs now step 0.3 um aside, mirrored, so each input has two straight and two
+stepped stubs.
+
+**MIM clearance.** Magic's capm.11 wants 1.34 um from capm to unrelated metal3.
+The latch MIMs are turned with their bottom-plate contact at the top and kept
+1.4 um from the clkc riser, which also cleared met3.2 and a met4.1 sliver.
+
+**Clock coupled to one latch node.** The clkc track lay next to the xp track
+only (0.97 against 0.67 fF). It now runs between the xn and xp tracks (1.13 and
+1.01 fF).
+
+**Top-edge pins cut the vdd rail.** clkc and dl must reach the top edge on
+metal2, where the vdd rail's metal2 lies. The rail's metal2 is opened 0.5 um
+round each pin, and its metal1 runs whole.
