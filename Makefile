@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref crossings drift clean
+.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref sine_corners crossings drift clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_sine --corner tt
@@ -59,6 +59,10 @@ halfstep: rtl
 vref: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_dc adc_sine --corner tt,ss_cold,ff_hot -j 6 \
 		--at vref_res=0.5 --at vref_wire=2e-9 --out build/vref
+
+# The whole converter's sine and power at the slow and fast corners
+sine_corners: rtl
+	$(SIGNOFF) sim signoff/ambit.toml adc_sine --corner ss_cold,ff_hot -j 2 --out build/sine_corners
 
 # Trim at the eight vertices of process, supply and temperature
 crossings:

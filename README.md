@@ -70,9 +70,9 @@ then every row, part and fault that is not met or not built is listed in
 | Pin | Direction | Function |
 |---|---|---|
 | vinp, vinn | in | Differential input, 0.9 V common mode, 2.4 V full scale differential |
-| vref | in | 1.2 V reference |
+| vref | in | 1.2 V reference. Drive it with at most 0.5 ohm of source resistance and 2 nH of series inductance (a bond wire); the macro carries its own 4 pF of decoupling. |
 | clk | in | 100 MHz clock |
-| en | in | Enable, asynchronous; takes effect at a frame boundary |
+| en | in | Enable, asynchronous; takes effect at a frame boundary. While en is low the sampling switches are open. |
 | t4 ... t0 | in | Deadline trim code (t4 t3 coarse tap, t2 to t0 fine current), registered at a frame boundary |
 | code7 ... code0 | out | Output code, valid while eoc is high |
 | eoc | out | End of conversion, one clock in every ten |
@@ -98,6 +98,7 @@ and `.ci/run` checks for them.
 
 | Tool | Used for |
 |---|---|
+| Magic 8.3 | drawing the core |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 | building the sequencer for d_cosim |
 | signoff | the project's sign-off; only its last line `SIGNOFF PASS` is a sign-off |
@@ -113,6 +114,17 @@ Two commands cover normal use:
   in `signoff/`, then prints `signoff/pending`.
 
 `signoff sim signoff/ambit.toml BENCH --corner tt` runs one bench at one corner.
+`make layout` draws the core in Magic and writes `build/layout/core.gds`, which
+`make test` builds before `signoff run`. Longer runs, recorded in
+`doc/runs.md`, are make targets:
+
+| Target | Runs |
+|---|---|
+| `make vref` | adc_dc and adc_sine at every corner with vref behind 0.5 ohm and 2 nH |
+| `make sine_corners` | adc_sine at ss_cold and ff_hot |
+| `make crossings` | the trim bench at the eight vertices of process, supply and temperature |
+| `make drift` | the boundary at the code trimmed at tt, 1.8 V and 27 C, with supply and temperature moved |
+| `make halfstep` | trim and adc_dc at the default and at half the time step |
 
 ## Benches
 
@@ -122,7 +134,8 @@ Two commands cover normal use:
 | offset | command on the core | comparator trip point with the deadline at its longest |
 | core_count | command on the core | device count of the core |
 | sampler | deck on the sampler and both DAC halves | Ron spread, pedestal, tracking time constant, top-plate parasitic, DAC settling and gain error |
-| adc_dc | deck and post on the whole converter | code error of 10 DC inputs and the first conversion after enable, band-centre errors, eoc errors, undecided sampling edges |
+| adc_dc | deck and post on the whole converter | code error of 10 DC inputs and the first conversion after enable, band-centre errors, eoc errors, undecided sampling edges, the middle band's half-width, the decision hold after the sampling edge |
+| adc_idle | deck and post on the whole converter | error of the conversions that follow 20 us with en low, after the offset is removed |
 | adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
 | adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
 
@@ -132,6 +145,7 @@ Two commands cover normal use:
 |---|---|
 | `circuit/` | SPICE subcircuits, one block a file |
 | `rtl/` | Sequencer and its d_cosim build |
+| `layout/` | Magic scripts that draw the core, and the script of its picture |
 | `benches/` | ngspice decks, bench commands and posts |
 | `measure/` | Measurement code (transfer, spectrum, boundary search, waveform reading) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
