@@ -1,7 +1,8 @@
 * Trim pins of the whole-converter benches
 
-* Codes found by the trim bench at each corner, picked here by supply
-.param trim_code = {vdd < 1.7 ? 21 : vdd > 1.9 ? 9 : 14}
+* Codes found by the trim bench on the extracted core at each corner, picked
+* here by supply
+.param trim_code = {vdd < 1.7 ? 19 : vdd > 1.9 ? 10 : 14}
 
 * Drive each pin through 1 kohm
 vt4 t4_src 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}

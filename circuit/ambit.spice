@@ -23,6 +23,9 @@ cwire_clkc clkc vss 15f $ wire estimate, buffer to comparator and delay line
 
 * comparator, detector and delay line
 xcore topp topn clkc tq4 tq3 tq2 tq1 tq0 den dp dn md vdd vss core
+cwire_dp dp vss 10f $ wire estimate, core to the sequencer's input bridge
+cwire_dn dn vss 10f $ wire estimate, core to the sequencer's input bridge
+cwire_md md vss 10f $ wire estimate, core to the sequencer's input bridge
 
 * sequencer and its bridges, on their own supply
 xseq clk en t4 t3 t2 t1 t0 dp dn md trk cmp_en den tq4 tq3 tq2 tq1 tq0

@@ -48,11 +48,4 @@ xpn outn xp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * latch load
 xcln xn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 38 fF slows tau to about 85 ps at tt, so one fine trim step is under 0.25 tau
 xclp xp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ mirror of xcln
-
-* wiring
-cwxn xn vss 1f $ wire estimate
-cwxp xp vss 1f $ wire estimate
-cwop outp vss 2f $ wire estimate, to the detector
-cwon outn vss 2f $ wire estimate, to the detector
-
 .ends comparator

@@ -8,5 +8,4 @@
 xcmp inp inn clkc outp outn vdd vss comparator
 xdet outp outn dl clkc dp dn md vdd vss detector
 xdly clkc t4 t3 t2 t1 t0 en dl vdd vss delayline
-cwdl dl vss 3f $ wire estimate, delay line to detector
 .ends core

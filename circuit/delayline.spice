@@ -12,10 +12,10 @@ xhead vb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * follows the string resistance, so every fine step is one unit resistor.
 
 * fine bias, binary string shorted by t2..t0 low
-xrf4 vb f2 vss sky130_fd_pr__res_high_po_0p35 l=80.82 $ four units, 76 kohm with one head
-xrf2 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=39.91 $ two units, 38 kohm
-xrf1 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=19.46 $ unit of 19 kohm, one fine step
-xrf0 f4 nbf vss sky130_fd_pr__res_high_po_0p35 l=91.58 $ 86 kohm base sets the delay at code 0
+xrf4 vb f2 vss sky130_fd_pr__res_high_po_0p35 l=64.66 $ four units, 61 kohm with one head
+xrf2 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=31.93 $ two units, 30 kohm
+xrf1 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=15.57 $ unit of 15 kohm, one fine step, so that the drawn coarse stage spans 7.5 to 8 of them
+xrf0 f4 nbf vss sky130_fd_pr__res_high_po_0p35 l=42.6 $ 40 kohm base sets the delay at code 0
 xsw2 vb t2 f2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt, still well on at 1.6 V and -40 C
 xsw1 f2 t1 f3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw2
 xsw0 f3 t0 f4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw2
@@ -97,12 +97,4 @@ xfn fb go fs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 xfs fs nbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc1s
 xfrp dl fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc1rp, drives the detector's deadline gate
 xfrn dl fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets dl well before the next comparison
-
-* wiring
-cwnbf nbf vss 3f $ wire estimate, fine bias to the fine stage
-cwnbc nbc vss 5f $ wire estimate, coarse bias along the chain
-cwm01 m01 vss 1f $ wire estimate
-cwm23 m23 vss 1f $ wire estimate
-cwtap tap vss 2f $ wire estimate, mux to the fine stage
-
 .ends delayline

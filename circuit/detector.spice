@@ -47,13 +47,4 @@ xmp3 md qd m2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 p
 xmn1 md dp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ parallel pull-downs
 xmn2 md dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as xmn1
 xmn3 md qd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as xmn1
-
-* wiring
-cwdp dp vss 10f $ wire estimate, to the sequencer's input bridge
-cwdn dn vss 10f $ wire estimate, to the sequencer's input bridge
-cwmd md vss 10f $ wire estimate, to the sequencer's input bridge
-cwqp qp vss 1f $ wire estimate
-cwqn qn vss 1f $ wire estimate
-cwqd qd vss 2f $ wire estimate
-
 .ends detector

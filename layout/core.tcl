@@ -240,6 +240,11 @@ load core
 select top cell
 set bbox [lmap value [box values] {expr {$value / 200.0}}]
 puts "core: bounding box $bbox um"
+
+# Write the GDS before the full DRC, after which Magic drops the resistor implant
+set gds [file join $project_dir build layout core.gds]
+file mkdir [file dirname $gds]
+gds write $gds
 drc style drc(full)
 drc check
 drc catchup
@@ -247,8 +252,5 @@ puts "core: [drc list count total] Magic DRC errors"
 foreach {why boxes} [drc listall why] {
     puts "core: $why at [lmap value [lindex $boxes 0] {expr {$value / 200.0}}]"
 }
-set gds [file join $project_dir build layout core.gds]
-file mkdir [file dirname $gds]
-gds write $gds
 puts "core: wrote $gds"
 quit -noprompt

@@ -89,10 +89,10 @@ namespace eval delayline {
     # strings share the vb end, and each string ends over its diode.
     variable resistors {
         xrc  71.13 6 nbc vb
-        xrf4 80.82 8 vb  f2
-        xrf2 39.91 4 f2  f3
-        xrf1 19.46 2 f3  f4
-        xrf0 91.58 8 f4  nbf
+        xrf4 64.66 8 vb  f2
+        xrf2 31.93 4 f2  f3
+        xrf1 15.57 2 f3  f4
+        xrf0 42.6  8 f4  nbf
     }
 
     # Bias nets run under the NMOS row, resistor nets above the PMOS row

@@ -58,6 +58,26 @@ the falling clock edge, which comes 0.5 to 0.7 ns before clkc falls, so the
 pulse lies outside its window. The architecture's hold of 0.3 ns after that edge
 is met.
 
+## Reference behind a bond wire
+
+`make vref` runs adc_dc and adc_sine at every corner with vref fed from
+1.2 V through 0.5 ohm and 2 nH in place of 10 ohm (schematic, commit 89d216b).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR of the sine (dB) | 50.25 | 48.59 | 48.85 |
+| Power (uW) | 151.6 | 130.9 | 183.5 |
+| Largest DC code error (codes) | 1 | 1 | 1 |
+| Band centres that do not read exactly | 0 | 0 | 0 |
+| Middle band half-width (mV) | 5.00 | 4.38 | 4.38 |
+| Decision hold after the sampling edge (ns) | 5.42 | 5.72 | 5.32 |
+| eoc errors | 0 | 0 | 0 |
+
+adc_dc gives exactly the figures of the same circuit with 10 ohm. adc_sine was
+not run with 10 ohm on this circuit; it held 45 dB with margin at every corner.
+The pin therefore needs nothing beyond the 4 pF that the macro carries, and
+the README's pin table states the source it was run with.
+
 ## Not run yet
 
 The crossings of the specification's ranges (ss at 85 C, ff at -40 C at 1.6 V,
