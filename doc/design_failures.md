@@ -250,3 +250,22 @@ only (0.97 against 0.67 fF). It now runs between the xn and xp tracks (1.13 and
 **Top-edge pins cut the vdd rail.** clkc and dl must reach the top edge on
 metal2, where the vdd rail's metal2 lies. The rail's metal2 is opened 0.5 um
 round each pin, and its metal1 runs whole.
+
+**Drawn delay line stepped back at every coarse tap.** On the extracted core the
+fine stage's own wiring made each fine step about 20 % longer, while the coarse
+stages barely moved, so a coarse stage spanned only 6.0 to 6.4 fine steps and
+three tap changes stepped back at every corner (delay_monotonic failed). The
+fine string was scaled to 0.8 of its values and its base resistor cut from 86
+to 40 kohm, which gives 7.4 to 7.9 fine steps a stage and moves the codes back
+to 10, 14 and 19 at ff_hot, tt and ss_cold.
+
+**Systematic offset of the drawn core.** The extracted core's trip point is
+-2.3 to -3.8 mV, against under 0.1 mV on the schematic, from the unequal wiring
+of the latch nodes and of the detector's two inputs. The converter's benches
+remove the measured offset, and the trim is taken about the trip point. Still
+open as a layout refinement.
+
+**Resistor implant lost after Magic's full DRC.** Magic stops writing the
+resistor implant (86/20) once `drc style drc(full)` and `drc check` have run,
+so LVS read the resistors as res_generic_po. The core script writes the GDS
+before it runs the DRC.

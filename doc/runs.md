@@ -22,22 +22,66 @@ most 0.06 mV, within the search's resolution.
 
 ## Core alone at the three corners
 
-The trim command, run alone on the core (`signoff sim signoff/ambit.toml trim
---samples 0 --corner C`):
+The trim command on the extracted core (`signoff sim signoff/ambit.toml trim
+--samples 0 --corner C`, commit ebef080), beside the schematic core of the same
+delay line before its fine string was refitted (commit 3b62c79):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Trim code | 8 | 10 | 6 |
-| Boundary below and above (mV) | 3.99, 4.16 | 4.30, 4.41 | 4.80, 4.84 |
-| Comparator tau (ps) | 85 | 168 | 59 |
-| Largest deadline step (tau) | 0.35 | 0.20 | 0.50 |
-| Boundary at 0.85 and 0.95 V common mode (mV) | 7.26, 3.03 | 7.70, 3.37 | 8.56, 3.57 |
-| Boundary at 0.89 and 0.91 V common mode (mV) | 4.51, 3.79 | 4.78, 4.12 | 5.31, 4.46 |
-| Deadline after clkc, steady clocking (ps) | 624 | 999 | 443 |
-| Search time on one core (s) | 77 | 72 | 69 |
+| Trim code, extracted (schematic) | 14 (14) | 19 (21) | 10 (9) |
+| Boundary below and above, extracted (mV) | 3.86, 4.54 | 3.82, 4.79 | 4.31, 5.00 |
+| Comparator tau, extracted (schematic) (ps) | 93 (77) | 167 (153) | 65 (52) |
+| Largest deadline step, extracted (tau) | 0.35 | 0.25 | 0.35 |
+| Non-monotonic steps, extracted | 0 | 0 | 0 |
+| Trip point, extracted (mV) | -3.16 | -2.33 | -3.82 |
+| Boundary at 0.85 and 0.95 V common mode, extracted (mV) | 6.78, 3.28 | 6.73, 3.82 | 7.23, 3.53 |
+| Boundary at 0.89 and 0.91 V common mode, extracted (mV) | 4.49, 3.97 | 4.66, 4.13 | 4.89, 4.31 |
+| Deadline after clkc, first and steady, extracted (ps) | 760, 762 | 1228, 1230 | 560, 561 |
+| Search time on one core, extracted (s) | 76 | 79 | 76 |
 
-At tt the first comparison after tracking has a deadline of 637 ps against 623 ps
-in steady clocking (a scratch deck at code 8), so its band is about 15 % narrower.
+The first comparison after tracking now has the steady deadline within 3 ps.
+The trim at half the time step (schematic, tt, `--at tran_step=100e-12`) gave
+the same code 14 and a boundary of 4.61 mV against 4.77 mV, within its
+resolution of 0.27 mV.
+
+## Crossings
+
+`make crossings`: the trim bench on the extracted core at the eight vertices
+(commit ebef080). Every code lies within 5 to 26 and every boundary inside
+2.3 to 7.0 mV.
+
+| Process | Supply (V) | Temperature (C) | Code | Boundary below and above (mV) | Largest step (tau) | Non-monotonic steps |
+|---|---|---|---|---|---|---|
+| ss | 1.6 | -40 | 19 | 3.82, 4.79 | 0.25 | 0 |
+| ss | 1.6 | 85 | 16 | 4.00, 4.67 | 0.59 | 0 |
+| ss | 1.95 | -40 | 20 | 4.55, 5.02 | 0.25 | 0 |
+| ss | 1.95 | 85 | 18 | 4.64, 5.39 | 0.43 | 0 |
+| ff | 1.6 | -40 | 10 | 4.35, 6.08 | 0.37 | 0 |
+| ff | 1.6 | 85 | 9 | 3.71, 4.69 | 0.72 | 0 |
+| ff | 1.95 | -40 | 11 | 4.83, 6.15 | 0.40 | 3 |
+| ff | 1.95 | 85 | 10 | 4.31, 5.00 | 0.35 | 0 |
+
+At ff, 1.95 V, -40 C three coarse-tap changes step back, and at the hot
+vertices at 1.6 V the largest step exceeds 0.4 tau. The coarse stages' fall is
+partly set by their input edge, which slows when hot, while the fine step is
+not. The boundary stays inside its window at every vertex, and no row covers
+the vertices.
+
+## Drift at a fixed code
+
+`make drift`: the trim bench on the extracted core finds code 14 at tt, 1.8 V
+and 27 C, then holds it while the supply and temperature move (tt process,
+commit ebef080). Boundary below and above the trip point, in mV:
+
+| Supply | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| 1.6 V | 3.61, 4.80 | 3.14, 4.04 | 2.88, 3.52 |
+| 1.8 V | 4.34, 5.36 | 3.86, 4.54 | 3.28, 4.06 |
+| 1.95 V | 5.40, 6.34 | 4.56, 5.38 | 4.04, 4.63 |
+
+A code trimmed once at 1.8 V and 27 C keeps the boundary inside 2.3 to 7.0 mV
+over the whole supply and temperature range, but leaves the stretch window of
+3.5 to 5.9 mV hot at 1.6 V and cold at 1.95 V.
 
 ## Waveforms looked at
 
