@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(xadc.dp) v(xadc.dn) v(xadc.md) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran $&tran_step 4.04u
+tran $&tran_step 4.84u
 wrdata adc_dc.txt v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(xadc.dp) v(xadc.dn) v(xadc.md) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -32,7 +32,7 @@ set wr_vecnames
 save v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(en) v(xadc.dp) v(xadc.dn) v(xadc.md) v(xadc.xsampler.gp) v(xadc.xsampler.gn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * The step is capped at 1 ns and the output not interpolated, so that the
 * idle stretches cost little
-tran 50p 21.9u 0 1n
+tran 50p 23.1u 0 1n
 wrdata adc_idle.txt v(inp) v(inn) v(clk) v(xadc.clkc) v(xadc.trk) v(eoc) v(en) v(xadc.dp) v(xadc.dn) v(xadc.md) v(xadc.xsampler.gp) v(xadc.xsampler.gn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

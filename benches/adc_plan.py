@@ -19,8 +19,10 @@ EDGE = 1e-9
 # First conversion after enable
 FIRST_INPUT = 0.5
 
-# Scan about zero that finds the middle band's edges, so the offset
-OFFSET_SCAN = [round(-10e-3 + 1.25e-3 * k, 7) for k in range(17)]
+# Scan about zero that finds the middle band's edges, so the offset.  It
+# reaches 15 mV each way, because the drawn core's own offset of about -4 mV
+# and a half-width of up to 6 mV take the band's lower edge past -10 mV.
+OFFSET_SCAN = [round(-15e-3 + 1.25e-3 * k, 7) for k in range(25)]
 
 # Ten DC inputs within 90 % of full scale.  Four sit 1.2 mV from a code
 # transition at the thresholds of the first (0 V) and second (+-0.6 V)
@@ -43,7 +45,7 @@ COMMON_MODE = 0.9
 # on the negative one.
 IDLE_TIME = 20e-6
 IDLE_INPUTS = [(1.08, 0.95), (-1.0, 0.9), (1.0, 0.9)]
-IDLE_SCAN = [round(-7.5e-3 + 1.25e-3 * k, 7) for k in range(13)]
+IDLE_SCAN = OFFSET_SCAN
 IDLE_ENABLE = IDLE_TIME + 40e-9
 
 

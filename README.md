@@ -27,8 +27,18 @@ Comparators in High Speed SAR ADC* (O.-G. Berg, University of Oslo, 2022) to
                              code[7:0]    eoc
 ```
 
-The comparator, detector and delay line form the core, which is later drawn
-as one layout. The sequencer runs in ngspice through d_cosim and Verilator.
+The comparator, detector and delay line form the core, which is drawn in Magic
+from the kit's device generators (`layout/core.tcl`) and extracted, and every
+bench that holds the core simulates that extraction. The sequencer runs in
+ngspice through d_cosim and Verilator.
+
+![The drawn core](doc/core_layout.png)
+
+The picture is `doc/core_layout.png`, written by `layout/plot_core.py` from
+`build/layout/core.gds`. The comparator is at the bottom left, with its input
+pair in two rows of a common centroid and its latch mirrored about the middle.
+The detector is at the right, and the delay line with its bias resistors runs
+across the top.
 
 ## Results
 
