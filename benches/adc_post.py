@@ -15,6 +15,9 @@ import adc_plan  # noqa: E402
 
 INPUT_TOLERANCE = 1e-6
 
+# The band edges may dither by one step of the offset scans
+SCAN_STEP = 1.25e-3
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -48,7 +51,7 @@ def dc_figures(table, vdd):
         raise adc.WaveformError("the first conversion after enable did not sample the first input")
 
     # Offset from the middle band's edges
-    offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan])
+    offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan], SCAN_STEP)
     print(f"offset {offset * 1e3:.3f} mV, middle band half-width {half_width * 1e3:.3f} mV")
     hold = adc.decision_hold(table, vdd)
     print(f"decisions held {hold * 1e9:.3f} ns after the falling clk edge at least")
@@ -94,7 +97,7 @@ def idle_figures(table, vdd):
     scan = conversions[len(adc_plan.IDLE_INPUTS) + 1:]
 
     # Offset from the middle band's edges, then errors of the conversions after idle
-    offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan])
+    offset, half_width = adc.middle_band_offset([c.vdiff for c in scan], [c.code for c in scan], SCAN_STEP)
     print(f"offset {offset * 1e3:.3f} mV, middle band half-width {half_width * 1e3:.3f} mV")
     errors = adc.code_errors(after_idle, offset)
     for conv, error in zip(after_idle, errors):

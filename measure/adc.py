@@ -199,12 +199,14 @@ def clock_period(table, vdd):
     return float(np.median(np.diff(rises)))
 
 
-def middle_band_offset(vdiff, codes):
+def middle_band_offset(vdiff, codes, overlap=0.0):
     """Trip point of the converter from a scan of small inputs about zero.
 
     The middle band about zero reads 127.  Its lower edge lies between the
     highest input that reads below 127 and the lowest that reads 127, and the
-    upper edge likewise, and the offset is the centre of the two edges.
+    upper edge likewise, and the offset is the centre of the two edges.  An
+    edge may dither over at most overlap (one scan step, say), where the two
+    readings interleave; the edge is then the middle of that stretch.
     """
     vdiff = np.asarray(vdiff, dtype=float)
     codes = np.asarray(codes)
@@ -219,7 +221,8 @@ def middle_band_offset(vdiff, codes):
         raise WaveformError("the offset scan does not bracket the middle band on both sides")
     lower = 0.5 * (vdiff[below[-1]] + vdiff[middle[0]])
     upper = 0.5 * (vdiff[middle[-1]] + vdiff[above[0]])
-    if below[-1] > middle[0] or above[0] < middle[-1]:
+    tolerance = overlap * (1 + 1e-6)
+    if vdiff[below[-1]] - vdiff[middle[0]] > tolerance or vdiff[middle[-1]] - vdiff[above[0]] > tolerance:
         raise WaveformError("the offset scan is not monotonic about the middle band")
     return 0.5 * (lower + upper), 0.5 * (upper - lower)
 

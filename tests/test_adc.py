@@ -132,6 +132,23 @@ def test_offset_scan_order_does_not_matter():
     assert forward == pytest.approx(backward)
 
 
+def test_one_step_of_dither_at_an_edge_is_split():
+    scan = [-5e-3 + 1.25e-3 * k for k in range(9)]
+    codes = [126, 127, 126, 127, 127, 127, 128, 128, 128]
+    with pytest.raises(adc.WaveformError):
+        adc.middle_band_offset(scan, codes)
+    found, half = adc.middle_band_offset(scan, codes, overlap=1.25e-3)
+    assert found == pytest.approx((-3.125e-3 + 1.875e-3) / 2)
+    assert half == pytest.approx((1.875e-3 + 3.125e-3) / 2)
+
+
+def test_dither_beyond_the_allowed_overlap_fails():
+    scan = [-5e-3 + 1.25e-3 * k for k in range(9)]
+    codes = [127, 126, 126, 127, 127, 127, 128, 128, 128]
+    with pytest.raises(adc.WaveformError):
+        adc.middle_band_offset(scan, codes, overlap=1.25e-3)
+
+
 def test_offset_scan_without_both_edges_fails():
     scan = [k * 1e-3 for k in range(5)]
     with pytest.raises(adc.WaveformError):

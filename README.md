@@ -42,34 +42,52 @@ across the top.
 
 ## Results
 
-Every figure below is from the schematic: the transistors of every analog
-block with estimated wire loads, and the sequencer in d_cosim. No block is
-drawn yet, and the Python model is not built yet. The figures come from the
-`signoff run signoff/ambit.toml` that `make test` ran on a clean clone of
-commit b6957bf on 2026-12-23 (`build/signoff/ambit/spec/values.csv`).
+The figures below come from `signoff run signoff/ambit.toml`, run by `make
+test` in a clean clone of commit 0e0a38b (CI, `build/signoff/ambit/spec/values.csv`).
+The core (comparator, detector and delay line) is the extracted layout, and the
+sampler, the DAC and the kit cells are transistor schematics with estimated
+wire loads. The schematic column is the same design with the core's
+schematic: the trim rows from `signoff sim signoff/ambit.toml trim --schematic
+--samples 0` on commit ebef080, which also shows how far the drawn wiring moves
+the delay line, and the converter rows from the runs of commit 89d216b, before
+the core was drawn (`doc/runs.md`). The Python model is not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| SNDR of the whole converter, 32 coherent conversions at 4.69 MHz, 1.08 V peak | at least 45 dB at tt | 49.1 dB | 49.1 dB | 48.8 dB | met |
-| Power from supply and reference, sequencer excluded | at most 300 uW at tt | 156 uW | 132 uW | 168 uW | met |
-| Trimmed boundary, below and above the trip point | 2.3 to 7.0 mV | 3.99, 4.16 | 4.30, 4.41 | 4.80, 4.84 | met, stretch met |
-| Trim code needed | 2 to 29 | 8 | 10 | 6 | met |
-| Trim yield, 40 mismatch samples | at least 38 of 40 at ss_cold | | 40 of 40 | | met |
-| Comparator offset sigma, 40 mismatch samples | at most 8 mV | 7.18 mV | 7.39 mV | 6.95 mV | met |
-| Largest code error of 10 DC inputs and the first conversion | at most 1 code | 1 | 1 | 1 | met |
-| Conversions with a late eoc or an invalid code bit | 0 | 0 | 0 | 0 | met |
-| Band centres that do not read exactly, of 10 | 0 | 0 | 0 | 1 | open |
-| Boundary at 0.89 and 0.91 V common mode | 2.3 to 7.0 mV | 4.51, 3.79 | 4.78, 4.12 | 5.31, 4.46 | met |
-| Largest deadline step | at most 0.4 tau | 0.35 | 0.20 | 0.50 | open |
-| Sampler Ron spread times the side's capacitance | at most 400 ps | 298 ps | 455 ps | 242 ps | open |
-| Tracking time constant | at most 4.5 ns | 4.15 ns | 4.87 ns | 3.38 ns | open |
-| Differential pedestal at +-1.08 V | at most 2.34 mV | 1.57 mV | 1.96 mV | 0.87 mV | met |
-| Largest gate-to-channel voltage in the sampler | at most 1.95 V | 1.89 V | 1.86 V | 2.02 V | open |
-| Core devices | at most 150 | 124 | | | met |
-| SNDR from the model | at least 45 dB | | | | model not built |
+| Row | Limit | tt | ss_cold | ff_hot | Schematic tt, ss_cold, ff_hot | Status |
+|---|---|---|---|---|---|---|
+| SNDR, 32 coherent conversions at 4.69 MHz, 1.08 V peak | at least 45 dB at tt | 48.4 dB | | | 50.3 dB at tt (with the 0.5 ohm and 2 nH reference) | met |
+| Power from supply and reference, sequencer excluded | at most 300 uW at tt | 184 uW | | | 152 uW at tt (as above) | met |
+| Trimmed boundary, below and above the trip point | 2.3 to 7.0 mV | 3.86, 4.54 | 3.82, 4.79 | 4.31, 5.00 | 3.12, 3.17; 4.62, 4.62; 4.98, 5.22 | met, stretch met |
+| Trim code needed | 2 to 29 | 14 | 19 | 10 | 16, 23, 10 | met |
+| Trim yield, 40 mismatch samples | at least 38 of 40 at ss_cold | | 40 of 40 | | | met |
+| Comparator offset sigma, 40 mismatch samples | at most 8 mV | 4.88 mV | 4.88 mV | 4.76 mV | | met |
+| Largest code error of 10 DC inputs and the first conversion | at most 1 code | 1 | 1 | 1 | 1, 1, 1 | met |
+| Conversions with a late eoc or an invalid code bit | 0 | 0 | 0 | 0 | 0, 0, 0 | met |
+| Band centres that do not read exactly, of 10 | 0 | 2 | 1 | 3 | 0, 0, 0 | open |
+| Middle band half-width in the converter | 2.3 to 7.0 mV | 5.00 mV | 5.00 mV | 6.25 mV | 5.00, 4.38, 4.38 mV | met |
+| Decision hold after the sampling edge | at least 1.0 ns | 5.55 ns | 5.96 ns | 5.42 ns | 5.42, 5.72, 5.32 ns | met |
+| Error of the conversions after 20 us with en low | at most 1 code | 0 | 1 | 1 | 0, 1, 1 | met |
+| Boundary at 0.89 and 0.91 V common mode | 2.3 to 7.0 mV | 4.49, 3.97 | 4.66, 4.13 | 4.89, 4.31 | | met |
+| Largest deadline step | at most 0.4 tau | 0.35 | 0.25 | 0.35 | 0.82, 0.54, 0.96 | met |
+| Sampler Ron spread times the side's capacitance | at most 400 ps | 297 ps | 454 ps | 242 ps | | open |
+| Tracking time constant | at most 4.5 ns | 4.15 ns | 4.87 ns | 3.38 ns | | open |
+| Unit less the top plate's parasitic | at least 0 fF | -1.8 fF | 3.5 fF | -7.4 fF | 1.4, 6.7, -4.0 fF | open |
+| DAC gain error at 90 % of full scale | at most 0.5 LSB8 | 0.02 | 0.32 | 0.43 | 0.28, 0.58, 0.08 | met |
+| Largest gate-to-channel voltage in the sampler | at most 1.95 V | 1.89 V | 1.86 V | 2.02 V | | open |
+| Core devices, extracted | at most 150 | 128 | | | | met |
+| SNDR from the model | at least 45 dB | | | | | model not built |
 
-The row and figure names are those of `signoff/ambit.limits.toml` and
-`signoff/ambit.toml`. The spectrum of the tt run is in `doc/spectrum.png`.
+The schematic core's deadline steps exceed 0.4 tau because its fine string was
+fitted to the drawn delay line, whose wiring lengthens each fine step by about
+a fifth. The row and figure names are those of `signoff/ambit.limits.toml` and
+`signoff/ambit.toml`. The spectrum of an earlier tt run is in
+`doc/spectrum.png`. `signoff run signoff/core.toml` judges the drawn core
+alone: zero DRC errors in KLayout's and Magic's rules, an LVS match, and its
+device count.
+
+A code trimmed once at tt, 1.8 V and 27 C keeps the boundary inside 2.3 to
+7.0 mV over the whole supply and temperature range (`make drift`, from 2.9 mV
+hot at 1.6 V to 6.3 mV cold at 1.95 V). You must trim again after a change of
+supply or temperature only if you need the stretch window of 3.5 to 5.9 mV.
 
 Only `SIGNOFF PASS` from `signoff run` means the design is signed off. Until
 then every row, part and fault that is not met or not built is listed in

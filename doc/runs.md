@@ -95,12 +95,13 @@ its figures:
 | adc_dc (tt) | trk falling at 85.7 ns and every 100 ns after; dp or dn settled at every sampling edge of a frame (undecided_edges 0) |
 | adc_mode (tt) | eoc at the three frames converted, none after en falls; the code bits settled within eoc |
 | adc_sine (tt) | 32 codes whose spectrum is `doc/spectrum.png` |
+| adc_idle (tt, schematic core, commit 89d216b) | trk low and the sampler gates driven at 1.80 V (gp) and 0 V (gn) through the 20 us with en low; 30 ns after en rises trk is high and the gates are boosted to -0.02 V and 2.23 V; the first conversion, 1.08 V at 0.95 V common mode, reads 242 |
+| core deck (tt, scratch run of the detector with the clear pulse) | dp, dn and md hold their levels from the decision through the falling clk edge until the pulse after the next clkc rise, 5.3 ns after that edge; md stays low through the pulse after a decided comparison |
 
-md pulses high for about 0.5 ns after each reset of the comparator, because dp
-and dn clear at clkc falling while dl falls later. The sequencer samples md at
-the falling clock edge, which comes 0.5 to 0.7 ns before clkc falls, so the
-pulse lies outside its window. The architecture's hold of 0.3 ns after that edge
-is met.
+The detector used to clear dp and dn when clkc fell, 0.40 to 1.05 ns after the
+sequencer's sampling edge. It now clears them in a pulse after clkc rises, and
+adc_dc's decision_hold row holds the time from the sampling edge to the first
+move of dp, dn or md to at least 1.0 ns.
 
 ## Reference behind a bond wire
 
@@ -124,7 +125,7 @@ the README's pin table states the source it was run with.
 
 ## Not run yet
 
-The crossings of the specification's ranges (ss at 85 C, ff at -40 C at 1.6 V,
-passives against transistors), adc_sine at ss_cold as its own make target, and
-a CI run on a two-core machine are not done yet. They are listed in
+adc_sine at ss_cold and ff_hot (`make sine_corners`) has not been run on the
+extracted core, and CI has not been run on a two-core machine. The crossings of
+passives against transistors are not run. They are listed in
 `signoff/pending`.
