@@ -6,24 +6,16 @@ foreach block {comparator detector delayline} {
     source [file join $layout_dir $block.tcl]
 }
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval core {
+    namespace import ::layout::*
     variable gap 3.0
     variable strap 1.0
     variable track 0.6
     variable channel_clear 1.0
     variable origin
     variable size
-}
-
-# Convert um to internal units (0.005 um with snap internal)
-proc core::i {um} {
-    return [expr {int(round($um * 200.0))}]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
-        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
-    paint $layer
 }
 
 # Join metal2 and metal3 over an overlap of at least 0.4 x 0.4 um
@@ -98,6 +90,21 @@ proc core::stub {rect y} {
     via2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
+# Join edge pins through metal2 stubs to a metal3 track at height y
+proc core::track {y pins} {
+    variable track
+    set half [expr {$track / 2.0}]
+    set ends {}
+    foreach {block port} $pins {
+        set rect [pin $block $port]
+        stub $rect $y
+        lappend ends [lindex [centre $rect] 0]
+    }
+    set left [expr {[tcl::mathfunc::min {*}$ends] - 0.5}]
+    set right [expr {[tcl::mathfunc::max {*}$ends] + 0.5}]
+    rect m3 $left [expr {$y - $half}] $right [expr {$y + $half}]
+}
+
 proc draw_core {} {
     set saved [snap]
     snap internal
@@ -154,27 +161,9 @@ proc draw_core {} {
     core::rect m2 [expr {$turn - $half}] $by1 [expr {$turn + $half}] $ay2
     core::rect m2 [expr {$turn - $half}] $by1 $bx2 $by2
 
-    # Run clkc along the lower track to the comparator, detector and delay line
-    set ends {}
-    foreach {block port} {comparator clkc detector clkc delayline start} {
-        set rect [core::pin $block $port]
-        core::stub $rect $clkc_y
-        lappend ends [lindex [core::centre $rect] 0]
-    }
-    set left [expr {[tcl::mathfunc::min {*}$ends] - 0.5}]
-    set right [expr {[tcl::mathfunc::max {*}$ends] + 0.5}]
-    core::rect m3 $left [expr {$clkc_y - $half}] $right [expr {$clkc_y + $half}]
-
-    # Run dl along the upper track from the delay line to the detector
-    set ends {}
-    foreach {block port} {delayline dl detector dl} {
-        set rect [core::pin $block $port]
-        core::stub $rect $dl_y
-        lappend ends [lindex [core::centre $rect] 0]
-    }
-    set left [expr {[tcl::mathfunc::min {*}$ends] - 0.5}]
-    set right [expr {[tcl::mathfunc::max {*}$ends] + 0.5}]
-    core::rect m3 $left [expr {$dl_y - $half}] $right [expr {$dl_y + $half}]
+    # Run clkc along the lower track and dl along the upper one
+    core::track $clkc_y {comparator clkc detector clkc delayline start}
+    core::track $dl_y {delayline dl detector dl}
 
     # Join vss: comparator and detector through a strap in the gap, and the
     # delay line through a strap right of the detector, into the met1 rails

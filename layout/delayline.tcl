@@ -1,6 +1,9 @@
 # Delay line block layout
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval delayline {
+    namespace import ::layout::*
     # List the devices as {model w l nf strips gate}, sized as in
     # circuit/delayline.spice, with the source and drain strips left to right
     variable devices {
@@ -123,37 +126,6 @@ namespace eval delayline {
     # Keep the resistors' implant outlines apart, because merged outlines
     # of unequal height leave notches under the minimum implant width
     variable resistor_gap 1.3
-}
-
-# Convert um to internal units (0.005 um with snap internal)
-proc delayline::i {um} {
-    return [expr {int(round($um * 200.0))}]
-}
-
-proc delayline::rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
-        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Find the bounding box of one layer in the edit cell, in um
-proc delayline::find {layer} {
-    select top cell
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    return [lmap value $found {expr {$value / 200.0}}]
-}
-
-# Create an empty cell in memory and edit it
-proc delayline::new_cell {cell} {
-    if {[cellname list exists $cell] ne "0"} {
-        error "delayline: cell $cell exists already"
-    }
-    cellname create $cell
-    load $cell
-    box values 0 0 0 0
 }
 
 # Draw a device in a cell of its own and record its strips and gate contact

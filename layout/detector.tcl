@@ -1,6 +1,9 @@
 # Detector block layout
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval detector {
+    namespace import ::layout::*
     # List the devices as {type w l left gate right}, sized as in circuit/detector.spice
     variable devices {
         xclp1 {p 0.84 0.15 vdd  clkc clrb}
@@ -67,26 +70,6 @@ namespace eval detector {
     variable track_width 0.26
 }
 
-# Convert um to internal units (0.005 um with snap internal)
-proc detector::i {um} {
-    return [expr {int(round($um * 200.0))}]
-}
-
-proc detector::rect {layer x1 y1 x2 y2} {
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
-    paint $layer
-}
-
-# Find the bounding box of one layer in the edit cell, in um
-proc detector::find {layer} {
-    select top cell
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    return [lmap value $found {expr {$value / 200.0}}]
-}
-
 # Draw a device in a cell of its own, with its gate contact on the channel side
 proc detector::device_cell {type w l} {
     variable geometry
@@ -116,16 +99,6 @@ proc detector::device_cell {type w l} {
         left [expr {($cx1 + 0.085) - $x0}] right [expr {($cx2 - 0.085) - $x0}] \
         bottom [expr {$gy1 - $y0}] top [expr {$gy2 - $y0}]]
     return $cell
-}
-
-# Create an empty cell in memory and edit it
-proc detector::new_cell {cell} {
-    if {[cellname list exists $cell] ne "0"} {
-        error "detector: cell $cell exists already"
-    }
-    cellname create $cell
-    load $cell
-    box values 0 0 0 0
 }
 
 # Place the columns and list every contact that the wiring must serve
