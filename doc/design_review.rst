@@ -127,8 +127,10 @@ none, and the test or run that covers it. Items marked open are listed in
      - minor
      - One trim search within 90 s of one core, and the CI log gives the time
        of each bench.
-     - The CI log's bench times. Open: one trim search takes 72 s alone but up
-       to 92 s beside other runs, and no run on two cores is recorded.
+     - The CI log's bench times. The clean-clone CI run of commit b15a454
+       took 157 core-minutes. Open: one trim search of the extracted core
+       takes 76 s alone but up to 95 s beside other runs, and no run on two
+       cores is recorded.
    * - 14
      - The comparator's speed changes about 20 % per 50 mV of common mode, so
        a 50 mV common-mode pedestal moves the boundary out of its window while

@@ -43,7 +43,7 @@ across the top.
 ## Results
 
 The figures below come from `signoff run signoff/ambit.toml`, run by `make
-test` in a clean clone of commit 0e0a38b (CI, `build/signoff/ambit/spec/values.csv`).
+test` in a clean clone of commit b15a454 (CI, `build/signoff/ambit/spec/values.csv`).
 The core (comparator, detector and delay line) is the extracted layout, and the
 sampler, the DAC and the kit cells are transistor schematics with estimated
 wire loads. The schematic column is the same design with the core's
@@ -65,7 +65,7 @@ the core was drawn (`doc/runs.md`). The Python model is not built yet.
 | Band centres that do not read exactly, of 10 | 0 | 2 | 1 | 3 | 0, 0, 0 | open |
 | Middle band half-width in the converter | 2.3 to 7.0 mV | 5.00 mV | 5.00 mV | 6.25 mV | 5.00, 4.38, 4.38 mV | met |
 | Decision hold after the sampling edge | at least 1.0 ns | 5.55 ns | 5.96 ns | 5.42 ns | 5.42, 5.72, 5.32 ns | met |
-| Error of the conversions after 20 us with en low | at most 1 code | 0 | 1 | 1 | 0, 1, 1 | met |
+| Error of the conversions after 20 us with en low | at most 1 code | 1 | 1 | 1 | 0, 1, 1 | met |
 | Boundary at 0.89 and 0.91 V common mode | 2.3 to 7.0 mV | 4.49, 3.97 | 4.66, 4.13 | 4.89, 4.31 | | met |
 | Largest deadline step | at most 0.4 tau | 0.35 | 0.25 | 0.35 | 0.82, 0.54, 0.96 | met |
 | Sampler Ron spread times the side's capacitance | at most 400 ps | 297 ps | 454 ps | 242 ps | | open |
@@ -79,8 +79,7 @@ the core was drawn (`doc/runs.md`). The Python model is not built yet.
 The schematic core's deadline steps exceed 0.4 tau because its fine string was
 fitted to the drawn delay line, whose wiring lengthens each fine step by about
 a fifth. The row and figure names are those of `signoff/ambit.limits.toml` and
-`signoff/ambit.toml`. The spectrum of an earlier tt run is in
-`doc/spectrum.png`. `signoff run signoff/core.toml` judges the drawn core
+`signoff/ambit.toml`. The spectrum of that tt run is in `doc/spectrum.png`. `signoff run signoff/core.toml` judges the drawn core
 alone: zero DRC errors in KLayout's and Magic's rules, an LVS match, and its
 device count.
 
@@ -127,6 +126,7 @@ and `.ci/run` checks for them.
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | drawing the core |
+| KLayout, Netgen | the DRC and LVS that signoff runs on the drawn core |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 | building the sequencer for d_cosim |
 | signoff | the project's sign-off; only its last line `SIGNOFF PASS` is a sign-off |
