@@ -127,8 +127,8 @@ none, and the test or run that covers it. Items marked open are listed in
      - minor
      - One trim search within 90 s of one core, and the CI log gives the time
        of each bench.
-     - The CI log's bench times. The clean-clone CI run of commit b15a454
-       took 157 core-minutes. Open: one trim search of the extracted core
+     - The CI log's bench times. The clean-clone CI runs of commits b15a454
+       and c387a18 took 157 and 180 core-minutes. Open: one trim search of the extracted core
        takes 76 s alone but up to 95 s beside other runs, and no run on two
        cores is recorded.
    * - 14
