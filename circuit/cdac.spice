@@ -95,8 +95,8 @@ xn0 b0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xu0_0 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; unit
 cb0 b0 vss 2f ; wire estimate, bottom plate to substrate and routing
 
-* No termination capacitor: the top plate's own parasitic with the
-* comparator's pair on it is about one unit (36 fF at tt).
+* No termination capacitor: the top plate's own parasitic with the drawn
+* core on it is already about one unit (40 fF at tt against a 38 fF unit).
 
 * reference decoupling
 xdec0 vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 2 pF with the others, holds vref through a 32-unit step

@@ -6,7 +6,7 @@ foreach block {comparator detector delayline} {
     source [file join $layout_dir $block.tcl]
 }
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $layout_dir common.tcl]
 
 namespace eval core {
     namespace import ::layout::*

@@ -219,6 +219,18 @@ middle of the comparisons. A step there couples through the open switches into
 the held top plates. The inputs now move 1 ns after each frame's last decision,
 when tracking restarts, in adc_dc and adc_mode.
 
+**Offset scans too narrow for the drawn core.** With the extracted core the
+converter's own offset is about -3 to -4 mV, and at ff_hot its middle band ran
+past the -10 mV end of adc_dc's scan, so no offset could be measured. Both scans
+now reach 15 mV each way. At ss_cold the idle bench's band edge also dithered
+by one 1.25 mV step (-8.75 mV read 127 and -7.50 mV read 126), and the offset
+measurement now takes the middle of such a stretch, refusing anything wider.
+
+**Idle bench too slow.** Twenty microseconds of a running clock under adc_dc's
+50 ps step cap took about 8 minutes of the 2 us that were timed. The idle bench
+caps its step at 1 ns and writes no interpolated output, which brought a corner
+to about 8 minutes in all.
+
 ## Layout
 
 **The generator ignores the box.** `sky130::*_draw` draws at the cell origin

@@ -95,6 +95,7 @@ its figures:
 | adc_dc (tt) | trk falling at 85.7 ns and every 100 ns after; dp or dn settled at every sampling edge of a frame (undecided_edges 0) |
 | adc_mode (tt) | eoc at the three frames converted, none after en falls; the code bits settled within eoc |
 | adc_sine (tt) | 32 codes whose spectrum is `doc/spectrum.png` |
+| adc_idle (ff_hot, extracted core, CI run of commit c387a18) | the gates sit at 1.95 V (gp) and 0 V (gn) through the idle time; in the first frame after it gp is kicked to -0.3 V and droops to -0.03 V by the sampling edge, while in later frames it holds near -0.3 V; the first conversion, 1.08 V at 0.95 V common mode, reads 244 against 242, one code after the offset is removed |
 | adc_idle (tt, schematic core, commit 89d216b) | trk low and the sampler gates driven at 1.80 V (gp) and 0 V (gn) through the 20 us with en low; 30 ns after en rises trk is high and the gates are boosted to -0.02 V and 2.23 V; the first conversion, 1.08 V at 0.95 V common mode, reads 242 |
 | core deck (tt, scratch run of the detector with the clear pulse) | dp, dn and md hold their levels from the decision through the falling clk edge until the pulse after the next clkc rise, 5.3 ns after that edge; md stays low through the pulse after a decided comparison |
 
