@@ -226,10 +226,12 @@ now reach 15 mV each way. At ss_cold the idle bench's band edge also dithered
 by one 1.25 mV step (-8.75 mV read 127 and -7.50 mV read 126), and the offset
 measurement now takes the middle of such a stretch, refusing anything wider.
 
-**Idle bench too slow.** Twenty microseconds of a running clock under adc_dc's
-50 ps step cap took about 8 minutes of the 2 us that were timed. The idle bench
-caps its step at 1 ns and writes no interpolated output, which brought a corner
-to about 8 minutes in all.
+**Idle bench slow.** With adc_dc's 50 ps step cap and interpolated output, the
+idle bench's 20 us of running clock would have written about 1.2 million rows.
+At a 200 ps cap, 2 us of idle took 50 s. The bench now caps its step at 1 ns and
+writes no interpolated output, and still takes about 8 minutes a corner in CI,
+because every clock edge sets the step. It is the largest share of CI time with
+adc_dc.
 
 ## Layout
 
