@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,7 @@ OUTPUT_STEP = 10e-12
 WARMUP = 2
 SWEEP_STOP = 4e-9
 TARGET_MV = 4.6875
+FIGURE_LINE = re.compile(r"^\s*[\w.]+\s*=\s*[-+0-9.eE]+\s*$")
 WAVE_NAMES = ["clkc", "inp", "inn", "outp", "outn", "dp", "dn", "md", "dl"]
 PROBES = {
     "clkc": "v(clkc)",
@@ -244,10 +246,14 @@ class Conditions:
             vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as error:
             raise MeasureError(f"missing {error.args[0]} in the environment") from error
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        kit = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         folder.mkdir(parents=True, exist_ok=True)
-        return cls(header, netlist, folder, vdd, step, kit_cells=kit_subcircuit(kit, folder))
+        return cls(header, netlist, folder, vdd, step, kit_cells=kit_subcircuit(kit_path(), folder))
+
+
+def kit_path():
+    """The kit's SPICE library of sky130_fd_sc_hd cells."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def kit_subcircuit(kit, folder, name="sky130_fd_sc_hd__clkbuf_4"):
@@ -305,7 +311,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_codes=None):
+def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_codes=None, sweep_stop=SWEEP_STOP):
     """A deck of the core under bench drive: one differential input per clock cycle.
 
     common is one value or one per cycle.
@@ -358,7 +364,7 @@ def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_cod
             for pin, bit in zip(("t4", "t3", "t2", "t1", "t0"), code_bits(sweep)):
                 control.append(f"alter v{pin} dc={bit * vdd:.3f}")
             path = conditions.folder / f"{name}_{sweep}.txt"
-            control += [tran.format(stop=SWEEP_STOP), f"wrdata {path} {probes}", "destroy all"]
+            control += [tran.format(stop=sweep_stop), f"wrdata {path} {probes}", "destroy all"]
     control += [".endc", ".end"]
     deck = conditions.folder / f"{name}.sp"
     deck.write_text("\n".join(lines + control) + "\n")
@@ -372,9 +378,11 @@ def run_deck(deck):
         status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=deck.parent).returncode
     text = log.read_text(errors="replace")
-    if status != 0 or "simulation interrupted" in text.lower() or "error" in text.lower():
-        bad = [line for line in text.splitlines() if "error" in line.lower()][:3]
-        raise MeasureError(f"ngspice failed on {deck.name}: {' | '.join(bad) or status}")
+
+    # a printed figure may have "error" in its name
+    bad = [line for line in text.splitlines() if "error" in line.lower() and not FIGURE_LINE.match(line)]
+    if status != 0 or "simulation interrupted" in text.lower() or bad:
+        raise MeasureError(f"ngspice failed on {deck.name}: {' | '.join(bad[:3]) or status}")
     return log
 
 
@@ -391,12 +399,26 @@ def staircase(conditions, name, inputs, code, common=0.9, warmup=WARMUP):
     return analyse_cycles(read_wrdata(wave, WAVE_NAMES), warmup + len(inputs), conditions.vdd)[warmup:]
 
 
-def sweep_delays(conditions, codes):
-    """Deadline delay of every code, each from its own settled operating point."""
-    deck, _ = core_deck(conditions, "delays", [0.02], 0, sweep_codes=codes)
+def sweep_delays(conditions, codes, cycles=1, name="delays"):
+    """Deadline delay of every code, each from its own settled operating point.
+
+    With more than one cycle the delay is that of the last cycle, which is the
+    steady deadline that later comparisons see.
+    """
+    stop = SWEEP_STOP if cycles == 1 else (cycles - 1) * PERIOD + SWEEP_STOP
+    deck, _ = core_deck(conditions, name, [0.02], 0, sweep_codes=codes, sweep_stop=stop)
     run_deck(deck)
-    return {code: deadline_delay(read_wrdata(conditions.folder / f"delays_{code}.txt", WAVE_NAMES),
-                                 conditions.vdd) for code in codes}
+    delays = {}
+    for code in codes:
+        waves = read_wrdata(conditions.folder / f"{name}_{code}.txt", WAVE_NAMES)
+        if cycles == 1:
+            delays[code] = deadline_delay(waves, conditions.vdd)
+            continue
+        last = analyse_cycles(waves, cycles, conditions.vdd)[-1].deadline
+        if not math.isfinite(last):
+            raise MeasureError(f"dl does not rise in the last cycle at code {code}")
+        delays[code] = last
+    return delays
 
 
 def find_trip(conditions, code=31, span=48e-3, passes=3, points=9, name="trip", common=0.9):
