@@ -7,7 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+
+from model.errors import ModelError
+from model.timing import fit_decision_time as model_fit
 
 PERIOD = 10e-9
 CLOCK_DELAY = 1e-9
@@ -175,34 +177,11 @@ def refine(bracket, count):
 
 
 def fit_decision_time(vdiff, decision):
-    """Fit T(v) = -tau ln|v - voff| + td; returns tau, voff, td (s, V, s)."""
-    v = np.asarray(vdiff, dtype=float) * 1e3
-    t = np.asarray(decision, dtype=float) * 1e12
-    keep = np.isfinite(v) & np.isfinite(t)
-    v, t = v[keep], t[keep]
-    if v.size < 4 or not (np.any(v > np.median(v)) and np.any(v < np.median(v))):
-        raise MeasureError("too few decision times to fit")
-
-    # fit in mV and ps, so the residuals are of order one
-    slowest = v[np.argsort(t)[-2:]]
-    guess_off = float(np.mean(slowest))
-    logs = np.log(np.abs(v - guess_off) + 1e-3)
-    guess_tau = max(float(-np.polyfit(logs, t, 1)[0]), 1.0)
-
-    def residual(p):
-        tau, off, td = p
-        return -tau * np.log(np.abs(v - off) + 1e-6) + td - t
-
-    start = [guess_tau, guess_off, float(np.mean(t + guess_tau * logs))]
-    lower = [0.1, float(v.min()), -1e5]
-    upper = [1e4, float(v.max()), 1e5]
-    fit = least_squares(residual, start, bounds=(lower, upper))
-    if not fit.success:
-        raise MeasureError("decision-time fit failed")
-    tau, off, td = fit.x
-
-    # convert td from ln of millivolts back to ln of volts
-    return float(tau) * 1e-12, float(off) * 1e-3, float(td - tau * math.log(1e3)) * 1e-12
+    """Fit T(v) = -tau ln|v - voff| + td with the model's fit; returns tau, voff, td (s, V, s)."""
+    try:
+        return model_fit(vdiff, decision)
+    except ModelError as error:
+        raise MeasureError(str(error)) from error
 
 
 def pick_code(widths, target=2 * TARGET_MV * 1e-3):

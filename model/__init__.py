@@ -1,0 +1,5 @@
+"""AMBIT behavioural model"""
+
+from model.errors import ModelError
+
+__all__ = ["ModelError"]
