@@ -17,11 +17,19 @@ sys.path.insert(0, str(ROOT))
 
 from benches.core_count import subcircuits  # noqa: E402
 from measure import boundary as bd  # noqa: E402
+from model.errors import ModelError  # noqa: E402
+from model.evaluate import evaluate  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
+from model.timing import fit_decision_time_sides  # noqa: E402
+from model.trim import band_edges, band_half_width, run_trim  # noqa: E402
 
-TIMING_OFFSETS = [-24e-3, -10e-3, -5e-3, -2.5e-3, -1.2e-3, -0.6e-3, 0.6e-3, 1.2e-3, 2.5e-3, 5e-3, 10e-3, 24e-3]
+TIMING_OFFSETS = [-10e-3, -7e-3, -5e-3, -3.5e-3, -2.5e-3, -1.2e-3, -0.6e-3,
+                  0.6e-3, 1.2e-3, 2.5e-3, 3.5e-3, 5e-3, 7e-3, 10e-3]
 COMMON_MODES = (0.89, 0.90, 0.91)
 TARGET = 2 * bd.TARGET_MV * 1e-3
+LEAD_START = 16
 LEAD_WINDOW = 0.3e-9
+TRACKING = 30e-9
 LEAD_POINTS = 9
 LEAD_PASSES = 3
 NOISE_FREQUENCY = 1e8
@@ -124,90 +132,80 @@ def comparator_timing(conditions, trip):
     for common in COMMON_MODES:
         decided = [(c.vdiff, c.decision_time) for c, cm in zip(cycles, commons) if cm == common and c.side]
         rows += [(common, v, t) for v, t in decided]
-        fits[common] = bd.fit_decision_time(*zip(*decided))
+        fits[common] = fit_decision_time_sides(*zip(*decided))
     return fits, rows
 
 
 # detector lead
 
-def cut_deadline(netlist, folder):
-    """Copy the netlist with the delay line's output stage disconnected from dl."""
-    lines, inside, cut = [], False, 0
+def split_clock(netlist, folder):
+    """Copy the netlist with the comparator's clock gates moved from clkc to a net of their own."""
+    lines, inside, moved = [], False, 0
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = words[1] == "core"
         elif words and words[0].lower() == ".ends":
             inside = False
-        elif inside and words and words[0][0] in "xX" and "fet" in line and "dl" in (words[1], words[3]):
-            words = [("dl_cut" if k in (1, 3) and word == "dl" else word) for k, word in enumerate(words)]
+        elif inside and len(words) > 4 and words[0][0] in "xX" and "fet" in line and words[2] == "clkc" \
+                and (words[1].startswith("xcmp_") or words[3].startswith("xcmp_")):
+            words[2] = "comparator_clock"
             line = " ".join(words)
-            cut += 1
+            moved += 1
         lines.append(line)
-    if cut == 0:
-        raise bd.MeasureError("no device drives dl in the core")
-    path = folder / "core_cut.spice"
+    if moved == 0:
+        raise bd.MeasureError("no comparator device on clkc in the core")
+    path = folder / "core_split.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path, cut
+    return path
 
 
-def deadline_edge(conditions, code):
-    """Rise time (20 to 80 %) of the delay line's own dl edge at a code."""
-    deck, wave = bd.core_deck(conditions, "dledge", [0.02, 0.02], code)
-    bd.run_deck(deck)
-    waves = bd.read_wrdata(wave, bd.WAVE_NAMES)
-    start = bd.PERIOD
-    low = bd.crossing(waves["time"], waves["dl"], 0.2 * conditions.vdd, start, start + 6e-9)
-    high = bd.crossing(waves["time"], waves["dl"], 0.8 * conditions.vdd, start, start + 6e-9)
-    if not high > low:
-        raise bd.MeasureError("dl has no clean edge")
-    return (high - low) / 0.6
-
-
-def detector_lead(conditions, trip, code, edge):
+def detector_lead(conditions, trip, code):
     """Least time from the comparator's decision to the deadline that the detector still captures.
 
-    The delay line is cut from dl and dl is driven at a set time in each cycle,
-    with the input held at the target band edge, so the lead is a timing
-    figure of the detector and the comparator's output stage alone.
+    The comparator's clock gates get a buffer of their own, the same kit cell
+    as clkc's, whose edges are moved in each cycle. The delay line and the
+    detector run from clkc as in the core, so the decision slides past the
+    delay line's own dl edge while the input stays at the target band edge.
     """
-    netlist, _ = cut_deadline(conditions.netlist, conditions.folder)
-    cut = bd.Conditions(conditions.header, str(netlist), conditions.folder, conditions.vdd, conditions.step,
-                        conditions.kit_cells)
+    split = bd.Conditions(conditions.header, str(split_clock(conditions.netlist, conditions.folder)),
+                          conditions.folder, conditions.vdd, conditions.step, conditions.kit_cells)
     vdiff = trip + TARGET / 2
-    probe = bd.staircase(conditions, "leadprobe", [vdiff], code, warmup=1)
-    decision = probe[0].decision_time
-    if not math.isfinite(decision):
-        raise bd.MeasureError("no decision at the band edge")
-    clock_offset = probe[0].clock_time - bd.PERIOD
-    low, high = decision - LEAD_WINDOW, decision + LEAD_WINDOW
+    vdd = conditions.vdd
+    low, high = -LEAD_WINDOW, LEAD_WINDOW
     captured, missed = [], []
     for number in range(LEAD_PASSES):
-        deadlines = list(np.linspace(low, high, LEAD_POINTS))
+        shifts = list(np.linspace(low, high, LEAD_POINTS))
         name = f"lead{number}"
-        deck, wave = bd.core_deck(cut, name, [vdiff] * (len(deadlines) + 1), code)
+        deck, wave = bd.core_deck(split, name, [vdiff] * (len(shifts) + 1), code)
+
+        # comparator clock: clk's edges moved by each cycle's shift
         points = ["0 0"]
-        for k, deadline in enumerate(deadlines, start=1):
-            rise = k * bd.PERIOD + clock_offset + deadline - edge / 2
-            fall = k * bd.PERIOD + bd.CLOCK_DELAY + bd.EDGE + bd.HIGH_TIME + 0.4e-9
-            points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {conditions.vdd:.3f}",
-                       f"{fall:.6e} {conditions.vdd:.3f}", f"{fall + edge:.6e} 0"]
-        text = deck.read_text().replace(".option reltol", "vdl dl0 0 pwl(" + " ".join(points) + ")\n"
-                                        "rdl dl0 xcore.dl 100\n.option reltol", 1)
-        deck.write_text(text)
+        for k, shift in enumerate([0.0] + shifts):
+            rise = k * bd.PERIOD + bd.CLOCK_DELAY + shift
+            fall = rise + bd.EDGE + bd.HIGH_TIME
+            points += [f"{rise:.6e} 0", f"{rise + bd.EDGE:.6e} {vdd:.3f}", f"{fall:.6e} {vdd:.3f}",
+                       f"{fall + bd.EDGE:.6e} 0"]
+        source = ("vcclk cclk0 0 pwl(" + " ".join(points) + ")\nrcclk cclk0 cclk 50\n"
+                  "xcclkbuf cclk 0 0 vdd vdd xcore.comparator_clock sky130_fd_sc_hd__clkbuf_4\n")
+        deck.write_text(deck.read_text().replace(".option reltol", source + ".option reltol", 1))
         bd.run_deck(deck)
-        cycles = bd.analyse_cycles(bd.read_wrdata(wave, bd.WAVE_NAMES), len(deadlines) + 1, conditions.vdd)[1:]
-        for cycle in cycles:
+        cycles = bd.analyse_cycles(bd.read_wrdata(wave, bd.WAVE_NAMES), len(shifts) + 1, vdd)[1:]
+        marked = []
+        for cycle, shift in zip(cycles, shifts):
             if not (math.isfinite(cycle.deadline) and math.isfinite(cycle.decision_time)):
                 raise bd.MeasureError(f"{name}: a cycle without a decision or a deadline")
             margin = cycle.deadline - cycle.decision_time
+            marked.append((shift, cycle.verdict == "t"))
             (missed if cycle.verdict == "t" else captured).append(margin)
         if not captured or not missed:
-            raise bd.MeasureError("the forced deadlines do not straddle the detector's capture")
-        low_margin, high_margin = max(missed), min(captured)
-        if low_margin >= high_margin:
+            raise bd.MeasureError("the shifted decisions do not straddle the detector's capture")
+        if max(missed) >= min(captured):
             raise bd.MeasureError("a capture at a shorter margin than a miss")
-        low, high = decision + low_margin, decision + high_margin
+
+        # narrow the shifts to the last captured and first missed cycle
+        low = max(shift for shift, miss in marked if not miss)
+        high = min(shift for shift, miss in marked if miss)
     return (max(missed) + min(captured)) / 2, min(captured) - max(missed)
 
 
@@ -284,19 +282,19 @@ def transistor_trim(conditions, trip, start, predicted):
 
 
 def measure_parameters(conditions):
-    """Every block figure that the model takes, simulated at the corner."""
-    parameters = {}
+    """Every block figure that the model takes but the detector's lead, simulated at the corner."""
+    measured = {}
 
     # DAC from the netlist and the kit
     counts, (width, length) = dac_groups(conditions.netlist)
-    parameters["dac"] = {"counts": counts, "unit_w_um": width, "unit_l_um": length,
-                         "mismatch_um": mim_mismatch(conditions.header)}
+    measured["dac"] = {"counts": counts, "unit_w_um": width, "unit_l_um": length,
+                       "mismatch_um": mim_mismatch(conditions.header)}
     progress("DAC groups %s of %.2f x %.2f um units" % (counts, width, length))
 
     # sampler, DAC unit and top-plate parasitic
     progress("running the sampler bench")
     figures, tables = sampler_figures(conditions)
-    parameters["sampler"] = {"figures": figures, "tables": tables}
+    measured["sampler"] = {"figures": figures, "tables": tables}
     progress("unit %.2f fF, Cp %.2f fF, Ron %.0f to %.0f ohm" % (
         figures["unit_ff"], figures["cp_ff"], figures["ron_min_ohm"], figures["ron_max_ohm"]))
 
@@ -305,31 +303,64 @@ def measure_parameters(conditions):
     trip, _ = bd.find_trip(conditions, code=31, span=32e-3, points=7)
     progress("timing decisions at code 31, common modes %s V" % (COMMON_MODES,))
     fits, rows = comparator_timing(conditions, trip)
-    parameters["comparator"] = {"trip_v": trip, "fits": {f"{cm:.2f}": list(fit) for cm, fit in fits.items()}}
-    for common, (tau, voff, td) in fits.items():
-        progress("%.2f V: tau %.1f ps, voff %.3f mV, td %.0f ps" % (common, tau * 1e12, voff * 1e3, td * 1e12))
+    measured["comparator"] = {"trip_v": trip, "fits": {f"{cm:.2f}": list(fit) for cm, fit in fits.items()}}
+    for common, (tau, voff, td, skew) in fits.items():
+        progress("%.2f V: tau %.1f ps, voff %.3f mV, td %.0f ps, skew %.1f ps" % (
+            common, tau * 1e12, voff * 1e3, td * 1e12, skew * 1e12))
     with open(conditions.folder / "decision_times.csv", "w") as out:
-        out.write("common_v,vdiff_v,decision_s\n")
+        out.write("# common mode (V), vdiff (V), decision time (s)\n")
         out.writelines(f"{c:.3f},{v:.6e},{t:.6e}\n" for c, v, t in rows)
 
     # deadline per code, steady
     progress("sweeping the steady deadline over 32 codes")
     delays = bd.sweep_delays(conditions, list(range(32)), cycles=3, name="steady")
-    parameters["deadlines_s"] = [delays[code] for code in range(32)]
+    measured["deadlines_s"] = [delays[code] for code in range(32)]
     progress("deadline %.0f ps at code 0 to %.0f ps at code 31" % (delays[0] * 1e12, delays[31] * 1e12))
 
-    # detector lead at a mid code
-    tau, _, td = fits[0.90]
-    edge = deadline_edge(conditions, 16)
-    lead, bracket = detector_lead(conditions, trip, 16, edge)
-    parameters["detector"] = {"lead_s": lead, "bracket_s": bracket, "dl_edge_s": edge}
-    progress("detector lead %.1f ps (bracket %.1f ps, dl edge %.0f ps)" % (lead * 1e12, bracket * 1e12, edge * 1e12))
-
     # comparator noise, an estimate
+    tau = fits[0.90][0]
     noise, density = comparator_noise(conditions, tau)
-    parameters["noise"] = {"rms_v": noise, "density_v_per_rthz": density}
+    measured["noise"] = {"rms_v": noise, "density_v_per_rthz": density}
     progress("noise %.3f mV rms (estimate from .noise, %.2f nV/rtHz over 1/(4 tau))" % (noise * 1e3, density * 1e9))
-    return parameters
+    return measured
+
+
+def model_parameters(measured, leads, corner):
+    """The model's parameter set from the block figures; leads maps codes to measured leads."""
+    figures, tables = measured["sampler"]["figures"], measured["sampler"]["tables"]
+    fits = measured["comparator"]["fits"]
+    commons = sorted(fits)
+    levels = [round(0.3 + 0.1 * k, 3) for k in range(13)]
+    ron = [(p + n) / 2 for p, n in zip(tables["ron_p"], tables["ron_n"])]
+
+    # each code takes the lead of the nearest measured code
+    known = sorted(leads)
+    lead = [leads[min(known, key=lambda c: (abs(c - code), c))] for code in range(32)]
+    return {
+        "source": f"block runs of the extracted core and the schematic sampler and DAC at {corner}",
+        "group_units": measured["dac"]["counts"],
+        "unit_capacitance_f": figures["unit_ff"] * 1e-15,
+        "unit_area_um2": measured["dac"]["unit_w_um"] * measured["dac"]["unit_l_um"],
+        "mismatch_um": measured["dac"]["mismatch_um"],
+        "parasitic_f": figures["cp_ff"] * 1e-15,
+        "vref_v": float(os.environ.get("SIGNOFF_VREF", "1.2")),
+        "common_v": 0.9,
+        "source_ohm": 1000.0,
+        "ron_side_v": levels,
+        "ron_ohm": ron,
+        "pedestal_input_v": [-1.08, 0.0, 1.08],
+        "pedestal_common_v": [tables["pedestal_cm"][1], tables["pedestal_cm"][2], tables["pedestal_cm"][0]],
+        "pedestal_diff_v": [tables["pedestal_diff"][1], tables["pedestal_diff"][2], tables["pedestal_diff"][0]],
+        "tracking_s": TRACKING,
+        "comparator_common_v": [float(c) for c in commons],
+        "tau_s": [fits[c][0] for c in commons],
+        "td_s": [fits[c][2] for c in commons],
+        "skew_s": [fits[c][3] for c in commons],
+        "offset_v": fits["0.90"][1],
+        "noise_rms_v": measured["noise"]["rms_v"],
+        "deadline_s": measured["deadlines_s"],
+        "lead_s": lead,
+    }
 
 
 def main():
@@ -337,16 +368,71 @@ def main():
     parser.add_argument("--step-ps", type=float, default=bd.default_step_ps(), help="largest time step of the transients")
     args = parser.parse_args()
     began = time.time()
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     conditions = bd.Conditions.from_environment(args.step_ps * 1e-12)
-    parameters = measure_parameters(conditions)
-    path = conditions.folder / "parameters.json"
-    path.write_text(json.dumps(parameters, indent=1))
-    progress("parameters in %s after %.0f s" % (path, time.time() - began))
+    measured = measure_parameters(conditions)
+    trip = measured["comparator"]["trip_v"]
+
+    # detector lead where the model trims, until the trim stays among measured codes
+    leads, brackets, code = {}, {}, LEAD_START
+    for _ in range(3):
+        for near in (code - 1, code, code + 1):
+            if 0 <= near <= 31 and near not in leads:
+                leads[near], brackets[near] = detector_lead(conditions, trip, near)
+                progress("detector lead %.1f ps at code %d (bracket %.1f ps)" % (
+                    leads[near] * 1e12, near, brackets[near] * 1e12))
+        params = Parameters.from_dict(model_parameters(measured, leads, corner))
+        trimmed = run_trim(params)
+        progress("model trims to code %d, flag rate %.3f" % (trimmed.code, trimmed.rate))
+        if trimmed.code in leads:
+            break
+        code = trimmed.code
+
+    # transistors' trim, started at the model's code
+    predicted = {c: 2 * band_half_width(params, c) for c in range(32)}
+    chosen, (below, above), bands = transistor_trim(conditions, trip, trimmed.code, predicted)
+    if chosen not in leads:
+        leads[chosen], brackets[chosen] = detector_lead(conditions, trip, chosen)
+        params = Parameters.from_dict(model_parameters(measured, leads, corner))
+    model_below, model_above = band_edges(params, chosen)
+    error = max(abs(model_below - below), abs(model_above - above))
+    progress("code %d: model %.3f and %.3f mV, transistors %.3f and %.3f mV" % (
+        chosen, model_below * 1e3, model_above * 1e3, below * 1e3, above * 1e3))
+
+    # trim, linearity and spectrum of the model
+    values = model_parameters(measured, leads, corner)
+    (conditions.folder / "parameters.json").write_text(json.dumps(values, indent=1))
+    result = evaluate(Parameters.from_dict(values), report=progress)
+    dnl, _ = result.linearity.largest_dnl()
+    inl, _ = result.linearity.largest_inl()
+    record = {"measured": measured, "leads": leads, "transistor_bands": {c: list(b) for c, b in bands.items()},
+              "transistor_code": chosen, "rates": list(result.trim.rates), "model_code": result.trim.code,
+              "codes": [int(c) for c in result.codes], "cycles": result.cycles,
+              "levels": list(result.linearity.levels), "dnl": list(result.linearity.dnl),
+              "inl": list(result.linearity.inl)}
+    (conditions.folder / "model_result.json").write_text(json.dumps(record, indent=1, default=float))
+
+    print("figures below come from the model, except those marked transistors")
+    print(f"sndr_db = {result.sndr_db:.3f}")
+    print(f"dnl_max_lsb = {abs(dnl):.4f}")
+    print(f"inl_max_lsb = {abs(inl):.4f}")
+    print(f"code = {result.trim.code}")
+    print(f"boundary_mv = {result.trim.half_width_v * 1e3:.4f}")
+    print(f"flag_rate = {result.trim.rate:.4f}")
+    print(f"boundary_error_mv = {error * 1e3:.4f}")
+    print(f"transistor_code = {chosen}")
+    print(f"transistor_boundary_mv = {below * 1e3:.4f}")
+    print(f"transistor_boundary_mv = {above * 1e3:.4f}")
+    print(f"noise_mv = {measured['noise']['rms_v'] * 1e3:.4f}")
+    print("noise_mv is an estimate from .noise, not a transient figure")
+    print(f"lead_ps = {leads[chosen] * 1e12:.2f}")
+    print(f"tau_ps = {measured['comparator']['fits']['0.90'][0] * 1e12:.2f}")
+    progress("done in %.0f s" % (time.time() - began))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except bd.MeasureError as error:
+    except (bd.MeasureError, ModelError) as error:
         print(f"model: failed, {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ import numpy as np
 from model import dac, sampler
 from model.errors import ModelError
 from model.parameters import GROUPS, TRIM_CODES, Parameters, load_parameters
-from model.timing import decision_time
+from model.timing import decision_time, side_td
 
 __all__ = ["Parameters", "Sine", "comparator", "convert", "decide", "held_dc", "held_sine",
            "load_parameters"]
@@ -29,6 +29,13 @@ def comparator(params, common):
     tau = np.interp(common, params.comparator_common_v, params.tau_s)
     td = np.interp(common, params.comparator_common_v, params.td_s)
     return tau, td
+
+
+def skew(params, common):
+    """Difference of td below and above voff at each comparison's common mode."""
+    if not params.skew_s:
+        return np.zeros_like(np.asarray(common, dtype=float))
+    return np.interp(common, params.comparator_common_v, params.skew_s)
 
 
 def held_dc(params, array, vdiff):
@@ -68,7 +75,7 @@ def decide(params, array, held, code, rng=None):
     top = np.array(held, dtype=float)
     count = top.shape[1]
     bottom = dac.track_state(params, count)
-    limit = params.deadline_s[code] - params.lead_s
+    limit = params.deadline_s[code] - params.lead_s[code]
     bits = np.zeros((count, STEPS), dtype=int)
     lsb = np.zeros(count, dtype=int)
     active = np.ones(count, dtype=bool)
@@ -78,7 +85,9 @@ def decide(params, array, held, code, rng=None):
         residue = top[dac.P] - top[dac.N]
         if rng is not None:
             residue = residue + params.noise_rms_v * rng.standard_normal(count)
-        tau, td = comparator(params, top.mean(axis=0))
+        common = top.mean(axis=0)
+        tau, td = comparator(params, common)
+        td = side_td(residue, params.offset_v, td, skew(params, common))
         late = decision_time(residue, tau, params.offset_v, td) > limit
         bit = residue > params.offset_v
 

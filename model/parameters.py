@@ -46,9 +46,10 @@ class Parameters:
     offset_v: float
     noise_rms_v: float
     deadline_s: tuple
-    lead_s: float
+    lead_s: tuple
 
     # optional
+    skew_s: tuple = ()
     group_units_p: tuple = NOMINAL_UNITS
     group_units_n: tuple = NOMINAL_UNITS
     sample_rate_hz: float = 10e6
@@ -114,6 +115,10 @@ class Parameters:
 
         if len(self.deadline_s) != TRIM_CODES:
             raise ModelError(f"deadline_s needs {TRIM_CODES} values, one per trim code")
+        if len(self.lead_s) != TRIM_CODES:
+            raise ModelError(f"lead_s needs one value or {TRIM_CODES}, one per trim code")
+        if self.skew_s and len(self.skew_s) != len(self.comparator_common_v):
+            raise ModelError("skew_s needs one value per point of comparator_common_v")
         for name in ("group_units_p", "group_units_n"):
             units = getattr(self, name)
             if len(units) != GROUPS or min(units) < 0 or sum(units) == 0:
@@ -150,6 +155,8 @@ def _convert(name, value):
         if not isinstance(value, list):
             raise ModelError(f"{name} must be a list of unit counts")
         return tuple(_whole(name, item) for item in value)
+    if name == "lead_s" and not isinstance(value, list):
+        return (_number(name, value),) * TRIM_CODES
     if kind is tuple:
         if not isinstance(value, list):
             raise ModelError(f"{name} must be a list of numbers")

@@ -17,6 +17,11 @@ def decision_time(v, tau, voff, td):
         return -tau * np.log(np.abs(np.asarray(v, dtype=float) - voff)) + td
 
 
+def side_td(v, voff, td, skew):
+    """td of each side: the decision above voff comes skew/2 earlier, the one below skew/2 later."""
+    return td - np.sign(np.asarray(v, dtype=float) - voff) * skew / 2
+
+
 def half_width(deadline, lead, tau, td):
     """Half-width of the middle band about voff, exp((td - deadline + lead) / tau)."""
     return np.exp((td - np.asarray(deadline, dtype=float) + lead) / tau)
@@ -51,6 +56,34 @@ def fit_decision_time(vdiff, decision):
 
     # convert td from ln of millivolts back to ln of volts
     return float(tau) * 1e-12, float(off) * 1e-3, float(td - tau * math.log(1e3)) * 1e-12
+
+
+def fit_decision_time_sides(vdiff, decision):
+    """Fit T(v) = -tau ln|v - voff| + td - sign(v - voff) skew / 2; returns tau, voff, td, skew.
+
+    The two sides of a drawn comparator differ in their output stages and
+    wiring, which moves td by a few ps between them at the same tau.
+    """
+    tau, voff, td = fit_decision_time(vdiff, decision)
+    v = np.asarray(vdiff, dtype=float) * 1e3
+    t = np.asarray(decision, dtype=float) * 1e12
+    keep = np.isfinite(v) & np.isfinite(t)
+    v, t = v[keep], t[keep]
+    if np.sum(v > voff * 1e3) < 2 or np.sum(v < voff * 1e3) < 2:
+        raise ModelError("too few decision times on one side to fit")
+
+    def residual(p):
+        tau, off, td, skew = p
+        return -tau * np.log(np.abs(v - off) + 1e-6) + td - np.sign(v - off) * skew / 2 - t
+
+    start = [tau * 1e12, voff * 1e3, td * 1e12 + tau * 1e12 * math.log(1e3), 0.0]
+    lower = [0.1, float(v.min()), -1e5, -1e4]
+    upper = [1e4, float(v.max()), 1e5, 1e4]
+    fit = least_squares(residual, start, bounds=(lower, upper))
+    if not fit.success:
+        raise ModelError("decision-time fit failed")
+    tau, off, td, skew = fit.x
+    return float(tau) * 1e-12, float(off) * 1e-3, float(td - tau * math.log(1e3)) * 1e-12, float(skew) * 1e-12
 
 
 def read_decision_times(path):

@@ -48,9 +48,16 @@ def trim_inputs(params):
 
 def band_half_width(params, code):
     """b(code) at the common mode that the top plates hold at zero input."""
+    return float(np.mean(band_edges(params, code)))
+
+
+def band_edges(params, code):
+    """Half-widths below and above voff at code, at the zero-input common mode."""
     common = params.common_v + float(pedestal(params, np.zeros(1)).mean())
     tau, td = converter.comparator(params, common)
-    return float(half_width(params.deadline_s[code], params.lead_s, tau, td))
+    skew = float(converter.skew(params, common))
+    return tuple(float(half_width(params.deadline_s[code], params.lead_s[code], tau, td + sign * skew / 2))
+                 for sign in (1, -1))
 
 
 def run_trim(params, array=None):

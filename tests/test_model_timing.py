@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from model.errors import ModelError
-from model.timing import decision_time, fit_decision_time, half_width, read_decision_times
+from model.timing import (decision_time, fit_decision_time, fit_decision_time_sides, half_width,
+                          read_decision_times, side_td)
 
 CASES = Path(__file__).parent / "cases"
 OFFSETS = np.array([-24, -10, -5, -2.5, -1.2, -0.6, 0.6, 1.2, 2.5, 5, 10, 24]) * 1e-3
@@ -26,6 +27,20 @@ def test_fit_recovers_tau_and_offset_through_timing_noise(voff):
     assert tau == pytest.approx(40e-12, rel=0.02)
     assert fit_voff == pytest.approx(voff, abs=0.1e-3)
     assert td == pytest.approx(300e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("skew", [15e-12, -15e-12])
+def test_side_fit_recovers_skew_in_both_senses(skew):
+    print(f"fitting a curve whose lower side is {skew * 1e12:+.0f} ps slower")
+    rng = np.random.default_rng(3)
+    v = -3e-3 + OFFSETS
+    t = decision_time(v, 90e-12, -3e-3, side_td(v, -3e-3, 200e-12, skew)) + 1e-12 * rng.standard_normal(v.size)
+    tau, voff, td, fit_skew = fit_decision_time_sides(v, t)
+    assert tau == pytest.approx(90e-12, rel=0.02)
+    assert voff == pytest.approx(-3e-3, abs=0.1e-3)
+    assert fit_skew == pytest.approx(skew, abs=2e-12)
+    assert side_td(1e-3, -3e-3, td, fit_skew) == pytest.approx(td - fit_skew / 2)
+    assert side_td(-6e-3, -3e-3, td, fit_skew) == pytest.approx(td + fit_skew / 2)
 
 
 def test_fit_needs_points_on_both_sides():
