@@ -115,3 +115,104 @@ def ideal_outcomes(position, band=0.5):
         outcomes.append(POSITIVE if residue > 0 else NEGATIVE)
         sp, sn = switch(sp, sn, step, residue > 0)
     return outcomes
+
+
+# Clock-level timing
+SYNC_STAGES = 2
+TRACK_CLOCKS = 3
+FRAME_CLOCKS = STEPS + TRACK_CLOCKS
+
+# Every output is known once en has been low for this many rising edges
+# from power-up: the synchroniser, one frame to empty the clock ring, and the
+# output registers.
+RESET_CLOCKS = SYNC_STAGES + FRAME_CLOCKS + 1
+
+OUTPUT_WIDTHS = {
+    "trk": 1,
+    "cmp_en": 1,
+    "den": 1,
+    "tq": 5,
+    "sp": 6,
+    "sn": 6,
+    "code": 8,
+    "eoc": 1,
+}
+OUTPUTS = tuple(OUTPUT_WIDTHS)
+
+
+class Sequencer:
+    """Clock-level model of the sequencer, every register 0 at power-up.
+
+    Call rise() at each rising edge of clk with en and t as they stand at the
+    edge, and fall() at the following falling edge with dp, dn and md. Each
+    returns the outputs after that edge. position is the clock of the frame
+    (1 to 10) after the last rising edge, or 0 while idle.
+    """
+
+    def __init__(self):
+        self.synchroniser = [0] * SYNC_STAGES
+        self.position = 0
+        self.outcomes = []
+        self.trk = self.cmp_en = self.den = self.eoc = 0
+        self.tq = self.sp = self.sn = self.code = 0
+
+    @property
+    def enabled(self):
+        return self.synchroniser[-1]
+
+    def outputs(self):
+        return {name: getattr(self, name) for name in OUTPUTS}
+
+    def rise(self, en, trim):
+        if en not in (0, 1, True, False):
+            raise ValueError(f"en must be 0 or 1, not {en!r}")
+        if not 0 <= trim < 32:
+            raise ValueError(f"trim code must be 0 to 31, not {trim!r}")
+
+        # Load the code at the end of clock 10, clear it while idle
+        self.eoc = int(self.position == FRAME_CLOCKS)
+        if self.eoc:
+            self.code = convert(self.outcomes).code
+        elif self.position == 0:
+            self.code = 0
+
+        # Take enable and trim at a frame boundary only
+        if self.position in (0, FRAME_CLOCKS):
+            self.den = self.enabled
+            self.tq = trim
+            self.position = 1 if self.enabled else 0
+        else:
+            self.position += 1
+
+        self.synchroniser = [int(en)] + self.synchroniser[:-1]
+        return self.outputs()
+
+    def fall(self, dp, dn, md):
+        position = self.position
+        step = position - TRACK_CLOCKS
+
+        # Forget the last frame while tracking
+        if 1 <= position <= TRACK_CLOCKS:
+            self.outcomes = []
+
+        # Sample at the end of clock 3
+        if position == TRACK_CLOCKS:
+            self.trk = 0
+            self.cmp_en = 1
+
+        # Decide, or stop at a timeout
+        timed_out = TIMEOUT in self.outcomes
+        if 1 <= step <= STEPS and not timed_out:
+            outcome = outcome_from_pins(dp, dn, md)
+            self.outcomes.append(outcome)
+            if outcome == TIMEOUT:
+                self.cmp_en = 0
+            else:
+                self.sp, self.sn = switch(self.sp, self.sn, step, outcome == POSITIVE)
+
+        # Track again after b7, or stay open while idle
+        if position in (0, FRAME_CLOCKS):
+            self.trk = self.enabled
+            self.cmp_en = 0
+            self.sp = self.sn = TRACK_STATE
+        return self.outputs()

@@ -6,8 +6,10 @@ import pytest
 from measure.seqref import (
     NEGATIVE,
     POSITIVE,
+    RESET_CLOCKS,
     TIMEOUT,
     TRACK_STATE,
+    Sequencer,
     convert,
     dac_shift,
     ideal_outcomes,
@@ -89,3 +91,119 @@ def test_ideal_comparator_gives_the_ideal_transfer():
     print("checking the model against the ideal transfer")
     for position in np.arange(-130.0, 130.0, 0.0173):
         assert convert(ideal_outcomes(position)).code == ideal_code(position * LSB8)
+
+
+PINS = {POSITIVE: (1, 0, 0), NEGATIVE: (0, 1, 0), TIMEOUT: (0, 0, 1)}
+
+
+def run_clocks(clocks, outcomes=(), en=1, trim=14):
+    """Outputs after each rising and falling edge in turn, for en, trim and outcomes."""
+    sequencer = Sequencer()
+    samples = []
+    for clock in range(clocks):
+        level = en(clock) if callable(en) else en
+        code = trim(clock) if callable(trim) else trim
+        rise = sequencer.rise(level, code)
+        step = sequencer.position - 3
+        outcome = outcomes[step - 1] if 1 <= step <= len(outcomes) else NEGATIVE
+        fall = sequencer.fall(*PINS[outcome])
+        samples += [rise, fall]
+    return samples
+
+
+def high_samples(samples, name):
+    return [index for index, sample in enumerate(samples) if sample[name]]
+
+
+def test_frame_timing():
+    print("checking the clocks of a frame")
+    samples = run_clocks(25, [POSITIVE] * 7)
+
+    # en taken at rising edge 0 is through the synchroniser at edge 1, so trk
+    # rises at the falling edge after it and clock 1 starts at edge 2
+    assert high_samples(samples[:20], "trk") == [3, 4, 5, 6, 7, 8]
+    assert high_samples(samples[:29], "cmp_en") == list(range(9, 23))
+    assert high_samples(samples, "eoc") == [24, 25, 44, 45]
+    assert samples[23]["code"] == 0 and samples[24]["code"] == 254
+    assert samples[21]["trk"] == 0 and samples[23]["trk"] == 1
+
+
+def test_dac_follows_the_reference_frame():
+    print("checking DAC states clock by clock")
+    outcomes = [POSITIVE, NEGATIVE, NEGATIVE, POSITIVE, NEGATIVE, POSITIVE, POSITIVE]
+    frame = convert(outcomes)
+    samples = run_clocks(14, outcomes)
+    for step in range(1, 7):
+        after = samples[2 * (step + 4) + 1]
+        assert (after["sp"], after["sn"]) == (frame.sp[step], frame.sn[step])
+    assert samples[-2]["code"] == frame.code == 0b10010110
+    assert (samples[-3]["sp"], samples[-3]["sn"]) == (TRACK_STATE, TRACK_STATE)
+
+
+def test_timeout_ends_the_comparisons():
+    print("checking a timeout at comparison 3")
+    samples = run_clocks(14, [POSITIVE, NEGATIVE, TIMEOUT, POSITIVE, POSITIVE])
+    assert high_samples(samples[:24], "cmp_en") == list(range(9, 15))
+    assert samples[-2]["code"] == 159
+    frame = convert([POSITIVE, NEGATIVE, TIMEOUT])
+    frozen = {(sample["sp"], sample["sn"]) for sample in samples[13:22]}
+    assert frozen == {(frame.sp[2], frame.sn[2])}
+
+
+def test_dp_equal_to_dn_times_out():
+    print("checking dp equal to dn")
+    for pins in ((0, 0, 0), (1, 1, 0)):
+        sequencer = Sequencer()
+        for _ in range(6):
+            sequencer.rise(1, 14)
+            sequencer.fall(1, 0, 0)
+        sequencer.rise(1, 14)
+        assert sequencer.position == 5
+        assert sequencer.fall(*pins)["cmp_en"] == 0
+        assert sequencer.outcomes == [POSITIVE, TIMEOUT]
+
+
+def test_en_falling_finishes_the_frame():
+    print("checking en falling in mid-frame")
+    samples = run_clocks(40, [NEGATIVE] * 7, en=lambda clock: int(clock < 6))
+    assert high_samples(samples, "eoc") == [24, 25]
+    assert samples[25]["code"] == 0 and samples[26]["code"] == 0
+    assert high_samples(samples, "den") == list(range(4, 24))
+    assert high_samples(samples, "trk") == [3, 4, 5, 6, 7, 8]
+
+
+def test_code_clears_one_clock_after_the_last_eoc():
+    print("checking the code after the last eoc")
+    samples = run_clocks(40, [POSITIVE] * 7, en=lambda clock: int(clock < 6))
+    assert [sample["code"] for sample in samples[24:28]] == [254, 254, 0, 0]
+
+
+def test_trim_is_taken_at_the_frame_boundary():
+    print("checking trim changes in mid-frame")
+    samples = run_clocks(25, en=1, trim=lambda clock: 15 if clock < 5 else (0 if clock == 5 else 16))
+    assert {sample["tq"] for sample in samples[:24]} == {15}
+    assert samples[24]["tq"] == 16
+    assert 0 not in {sample["tq"] for sample in samples}
+
+
+def test_outputs_idle_after_reset():
+    print("checking outputs with en low")
+    samples = run_clocks(RESET_CLOCKS, en=0)
+    idle = {"trk": 0, "cmp_en": 0, "den": 0, "tq": 14, "sp": TRACK_STATE, "sn": TRACK_STATE, "code": 0, "eoc": 0}
+    assert all(sample == idle for sample in samples[2:])
+
+
+def test_bad_pins_fail_in_the_clocked_model():
+    print("checking bad pins")
+    sequencer = Sequencer()
+    with pytest.raises(ValueError):
+        sequencer.rise(2, 14)
+    with pytest.raises(ValueError):
+        sequencer.rise(1, 32)
+    for _ in range(5):
+        sequencer.rise(1, 14)
+        assert sequencer.position < 4
+        sequencer.fall(None, 0, 0)
+    sequencer.rise(1, 14)
+    with pytest.raises(ValueError):
+        sequencer.fall(None, 0, 0)
