@@ -60,16 +60,19 @@ none, and the test or run that covers it. Items marked open are listed in
      - The deadline rises at most 2 ns after clk at ss_cold, and the
        sequencer reads dp equal to dn as a timeout.
      - adc_dc counts the sampling edges at which dp, dn or md sat between
-       logic levels (goal of zero). Open: the sequencer bench's case of dp
-       equal to dn, and the latch MTBF in the datasheet.
+       logic levels (goal of zero). seq_bench sets dp equal to dn, both low
+       and both high, at each of the seven comparisons and checks the code
+       and the DAC controls against the reference model (row logic_bench).
+       Open: the latch MTBF in the datasheet.
    * - 6
      - A trim step from 15 to 16 whose low bits fall before the top bit rises
        passes through code 0, and every later comparison times out.
      - serious
      - The sequencer registers the trim pins at the start of a frame.
      - adc_mode steps the trim pins from 15 to 16, low bits first, during a
-       conversion (goal: that conversion within 1 code). Open: the sequencer
-       bench.
+       conversion (goal: that conversion within 1 code). seq_bench changes
+       t at each clock of a frame, steps it from 15 to 16 through 0, and
+       checks tq after every clock edge (row logic_bench).
    * - 7
      - The kit clock gate and buffer would bring the core to 165 devices
        against 150.
@@ -86,7 +89,9 @@ none, and the test or run that covers it. Items marked open are listed in
        enable at a frame boundary.
      - adc_dc starts with en low and checks the first conversion after enable
        (goal of at most 1 code); adc_mode drops en during a conversion (goals:
-       that conversion within 1 code, and no eoc after it).
+       that conversion within 1 code, and no eoc after it). seq_bench drops
+       en at each clock of a frame and raises it again after 1 to 12 clocks
+       (row logic_bench).
    * - 9
      - A falling-edge flop and a clkbuf_4 at ss_cold move the DAC controls to
        about 6.1 ns, so the DAC settles at 9.6 to 9.8 ns.
@@ -104,7 +109,10 @@ none, and the test or run that covers it. Items marked open are listed in
        bands.
      - Known-answer tests of the ideal transfer and of the sequencer's
        reference model (``tests/test_transfer.py``, ``tests/test_seqref.py``).
-       Open: the sequencer bench against that model.
+       seq_bench compares every output of ``rtl/ambit_seq.sv`` with the
+       model's clock-level form after each clock edge (row logic_bench), and
+       fails on the literal rule, which
+       ``tests/faults/timeout_bits_cleared.patch`` plants.
    * - 11
      - A constant-current delay line barely moves across corners, while the
        comparator slows threefold, so one corner falls outside codes 2 to 29.
@@ -171,7 +179,9 @@ none, and the test or run that covers it. Items marked open are listed in
        frame tracks (30 ns, as in every frame).
      - adc_idle: en low for 20 us, then 1.08 V at 0.95 V common mode, -1.0 V
        and +1.0 V, within 1 code after the offset is removed (row
-       idle_conversions, every corner).
+       idle_conversions, every corner). seq_bench checks trk after every
+       clock edge while en is low (row logic_bench), and seq_reset that no
+       output is unknown after power-up with en held low (row logic_reset).
    * - 18
      - Every bench fed vref from an ideal 1.2 V through 10 ohm, while
        comparison 1 draws about 1 pC from vref.
@@ -189,6 +199,9 @@ none, and the test or run that covers it. Items marked open are listed in
        after clkc rises, so the decision holds until the next comparison
        starts.
      - Row decision_hold in adc_dc, at least 1.0 ns at every corner.
+       seq_bench holds each decision from 4.5 ns after the rising edge to
+       0.5 ns after the next and drives random levels in between, so the RTL
+       passes only if it reads dp, dn and md inside that window.
    * - 20
      - The sampler bench drove trk and the DAC controls from kit buffers on a
        fixed 1.8 V and loaded each top plate with 5 fF.

@@ -99,7 +99,7 @@ then every row, part and fault that is not met or not built is listed in
 | vinp, vinn | in | Differential input, 0.9 V common mode, 2.4 V full scale differential |
 | vref | in | 1.2 V reference. Drive it with at most 0.5 ohm of source resistance and 2 nH of series inductance (a bond wire); the macro carries its own 4 pF of decoupling. |
 | clk | in | 100 MHz clock |
-| en | in | Enable, asynchronous; takes effect at a frame boundary. While en is low the sampling switches are open. |
+| en | in | Enable, asynchronous; takes effect at a frame boundary. While en is low the sampling switches are open. The sequencer has no reset pin: hold en low for at least 13 clocks after power-up to bring every output to a known level. |
 | t4 ... t0 | in | Deadline trim code (t4 t3 coarse tap, t2 to t0 fine current), registered at a frame boundary |
 | code7 ... code0 | out | Output code, valid while eoc is high |
 | eoc | out | End of conversion, one clock in every ten |
@@ -128,7 +128,8 @@ and `.ci/run` checks for them.
 | Magic 8.3 | drawing the core |
 | KLayout, Netgen | the DRC and LVS that signoff runs on the drawn core |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Verilator 5 | building the sequencer for d_cosim |
+| Verilator 5 | building the sequencer for d_cosim and its testbench |
+| Icarus Verilog 13 | the sequencer's reset test |
 | signoff | the project's sign-off; only its last line `SIGNOFF PASS` is a sign-off |
 | Python 3.11 with numpy, scipy, pytest, matplotlib | measurement scripts and tests (`requirements.txt`) |
 | SKY130A PDK under `$PDK_ROOT` | device models and standard cells |
@@ -166,6 +167,8 @@ Two commands cover normal use:
 | adc_idle | deck and post on the whole converter | error of the conversions that follow 20 us with en low, after the offset is removed |
 | adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
 | adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
+| seq_bench | command on the sequencer RTL in Verilator | output samples, after every clock edge, that differ from the clock-level model in `measure/seqref.py` |
+| seq_reset | command on the sequencer RTL in Icarus | output pins still unknown after power-up with en held low as the pin table asks |
 
 ## Layout of the repository
 
