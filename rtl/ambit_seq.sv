@@ -44,8 +44,10 @@ module ambit_seq (
     assign tracking  = idle | |frame[2:0];
     assign hold_edge = frame[2];
 
+    // Restart from clock 1 alone at the end of a frame, which also clears any
+    // second bit that power-up or an upset has left in the ring.
     always_ff @(posedge clk)
-        frame <= {frame[8:0], en_sync & boundary};
+        frame <= frame[9] ? {9'b0, en_sync} : {frame[8:0], en_sync & idle};
 
     // Register trim and delay-line enable at frame start
     always_ff @(posedge clk)
