@@ -29,6 +29,7 @@ COMMON_MODES = (0.89, 0.90, 0.91)
 TARGET = 2 * bd.TARGET_MV * 1e-3
 LEAD_START = 16
 LEAD_WINDOW = 0.3e-9
+LEAD_GUARD = 3e-12
 TRACKING = 30e-9
 LEAD_POINTS = 9
 LEAD_PASSES = 3
@@ -172,10 +173,9 @@ def detector_lead(conditions, trip, code):
                           conditions.folder, conditions.vdd, conditions.step, conditions.kit_cells)
     vdiff = trip + TARGET / 2
     vdd = conditions.vdd
-    low, high = -LEAD_WINDOW, LEAD_WINDOW
+    shifts = list(np.linspace(-LEAD_WINDOW, LEAD_WINDOW, LEAD_POINTS))
     captured, missed = [], []
     for number in range(LEAD_PASSES):
-        shifts = list(np.linspace(low, high, LEAD_POINTS))
         name = f"lead{number}"
         deck, wave = bd.core_deck(split, name, [vdiff] * (len(shifts) + 1), code)
 
@@ -191,21 +191,22 @@ def detector_lead(conditions, trip, code):
         deck.write_text(deck.read_text().replace(".option reltol", source + ".option reltol", 1))
         bd.run_deck(deck)
         cycles = bd.analyse_cycles(bd.read_wrdata(wave, bd.WAVE_NAMES), len(shifts) + 1, vdd)[1:]
-        marked = []
-        for cycle, shift in zip(cycles, shifts):
+        margins = []
+        for cycle in cycles:
             if not (math.isfinite(cycle.deadline) and math.isfinite(cycle.decision_time)):
                 raise bd.MeasureError(f"{name}: a cycle without a decision or a deadline")
-            margin = cycle.deadline - cycle.decision_time
-            marked.append((shift, cycle.verdict == "t"))
-            (missed if cycle.verdict == "t" else captured).append(margin)
+            margins.append(cycle.deadline - cycle.decision_time)
+            (missed if cycle.verdict == "t" else captured).append(margins[-1])
         if not captured or not missed:
             raise bd.MeasureError("the shifted decisions do not straddle the detector's capture")
         if max(missed) >= min(captured):
             raise bd.MeasureError("a capture at a shorter margin than a miss")
 
-        # narrow the shifts to the last captured and first missed cycle
-        low = max(shift for shift, miss in marked if not miss)
-        high = min(shift for shift, miss in marked if miss)
+        # aim the next shifts at the margins between the last miss and the first capture,
+        # since a decision's time moves a little with the cycles before it
+        reach = float(np.mean([m + s for m, s in zip(margins, shifts)]))
+        aims = np.linspace(max(missed) - LEAD_GUARD, min(captured) + LEAD_GUARD, LEAD_POINTS)
+        shifts = list(reach - aims)
     return (max(missed) + min(captured)) / 2, min(captured) - max(missed)
 
 
