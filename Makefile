@@ -54,6 +54,8 @@ halfstep: rtl
 	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 --at tran_step=100e-12 --out build/halfstep/trim_half
 	$(SIGNOFF) sim signoff/ambit.toml adc_dc --corner tt --out build/halfstep/full
 	$(SIGNOFF) sim signoff/ambit.toml adc_dc --corner tt --at tran_step=25e-12 --out build/halfstep/half
+	$(SIGNOFF) sim signoff/ambit.toml model --corner tt --out build/halfstep/model_full
+	$(SIGNOFF) sim signoff/ambit.toml model --corner tt --at tran_step=100e-12 --out build/halfstep/model_half
 
 # Converter benches with the reference behind 0.5 ohm and a 2 nH bond wire
 vref: rtl

@@ -161,17 +161,18 @@ def split_clock(netlist, folder):
     return path
 
 
-def detector_lead(conditions, trip, code):
+def detector_lead(conditions, trip, code, side=1):
     """Least time from the comparator's decision to the deadline that the detector still captures.
 
     The comparator's clock gates get a buffer of their own, the same kit cell
     as clkc's, whose edges are moved in each cycle. The delay line and the
     detector run from clkc as in the core, so the decision slides past the
-    delay line's own dl edge while the input stays at the target band edge.
+    delay line's own dl edge while the input stays at the target band edge,
+    above the trip point for side 1 and below it for side -1.
     """
     split = bd.Conditions(conditions.header, str(split_clock(conditions.netlist, conditions.folder)),
                           conditions.folder, conditions.vdd, conditions.step, conditions.kit_cells)
-    vdiff = trip + TARGET / 2
+    vdiff = trip + side * TARGET / 2
     vdd = conditions.vdd
     shifts = list(np.linspace(-LEAD_WINDOW, LEAD_WINDOW, LEAD_POINTS))
     captured, missed = [], []
@@ -326,8 +327,12 @@ def measure_parameters(conditions):
     return measured
 
 
-def model_parameters(measured, leads, corner):
-    """The model's parameter set from the block figures; leads maps codes to measured leads."""
+def model_parameters(measured, leads, below_shift, corner):
+    """The model's parameter set from the block figures.
+
+    leads maps codes to the leads measured above the trip point, and below_shift
+    is how much longer the lead is below it.
+    """
     figures, tables = measured["sampler"]["figures"], measured["sampler"]["tables"]
     fits = measured["comparator"]["fits"]
     commons = sorted(fits)
@@ -361,6 +366,7 @@ def model_parameters(measured, leads, corner):
         "noise_rms_v": measured["noise"]["rms_v"],
         "deadline_s": measured["deadlines_s"],
         "lead_s": lead,
+        "lead_below_s": [value + below_shift for value in lead],
     }
 
 
@@ -375,38 +381,48 @@ def main():
     trip = measured["comparator"]["trip_v"]
 
     # detector lead where the model trims, until the trim stays among measured codes
-    leads, brackets, code = {}, {}, LEAD_START
+    leads, code = {}, LEAD_START
+
+    def measure_lead(near, side=1):
+        lead, bracket = detector_lead(conditions, trip, near, side)
+        progress("detector lead %.1f ps at code %d, decisions %s the trip point (bracket %.1f ps)" % (
+            lead * 1e12, near, "above" if side > 0 else "below", bracket * 1e12))
+        return lead
+
+    leads[code] = measure_lead(code)
+    below_shift = 0.0
     for _ in range(3):
-        for near in (code - 1, code, code + 1):
-            if 0 <= near <= 31 and near not in leads:
-                leads[near], brackets[near] = detector_lead(conditions, trip, near)
-                progress("detector lead %.1f ps at code %d (bracket %.1f ps)" % (
-                    leads[near] * 1e12, near, brackets[near] * 1e12))
-        params = Parameters.from_dict(model_parameters(measured, leads, corner))
+        params = Parameters.from_dict(model_parameters(measured, leads, below_shift, corner))
         trimmed = run_trim(params)
         progress("model trims to code %d, flag rate %.3f" % (trimmed.code, trimmed.rate))
-        if trimmed.code in leads:
+        missing = [c for c in (trimmed.code - 1, trimmed.code, trimmed.code + 1) if 0 <= c <= 31 and c not in leads]
+        if not missing:
             break
-        code = trimmed.code
+        for near in missing:
+            leads[near] = measure_lead(near)
+
+    # the lower side's lead at the model's code
+    below_shift = measure_lead(trimmed.code, -1) - leads[trimmed.code]
+    params = Parameters.from_dict(model_parameters(measured, leads, below_shift, corner))
 
     # transistors' trim, started at the model's code
     predicted = {c: 2 * band_half_width(params, c) for c in range(32)}
     chosen, (below, above), bands = transistor_trim(conditions, trip, trimmed.code, predicted)
     if chosen not in leads:
-        leads[chosen], brackets[chosen] = detector_lead(conditions, trip, chosen)
-        params = Parameters.from_dict(model_parameters(measured, leads, corner))
+        leads[chosen] = measure_lead(chosen)
+        params = Parameters.from_dict(model_parameters(measured, leads, below_shift, corner))
     model_below, model_above = band_edges(params, chosen)
     error = max(abs(model_below - below), abs(model_above - above))
     progress("code %d: model %.3f and %.3f mV, transistors %.3f and %.3f mV" % (
         chosen, model_below * 1e3, model_above * 1e3, below * 1e3, above * 1e3))
 
     # trim, linearity and spectrum of the model
-    values = model_parameters(measured, leads, corner)
+    values = model_parameters(measured, leads, below_shift, corner)
     (conditions.folder / "parameters.json").write_text(json.dumps(values, indent=1))
     result = evaluate(Parameters.from_dict(values), report=progress)
     dnl, _ = result.linearity.largest_dnl()
     inl, _ = result.linearity.largest_inl()
-    record = {"measured": measured, "leads": leads, "transistor_bands": {c: list(b) for c, b in bands.items()},
+    record = {"measured": measured, "leads": leads, "lead_below_shift": below_shift, "transistor_bands": {c: list(b) for c, b in bands.items()},
               "transistor_code": chosen, "rates": list(result.trim.rates), "model_code": result.trim.code,
               "codes": [int(c) for c in result.codes], "cycles": result.cycles,
               "levels": list(result.linearity.levels), "dnl": list(result.linearity.dnl),
@@ -427,6 +443,7 @@ def main():
     print(f"noise_mv = {measured['noise']['rms_v'] * 1e3:.4f}")
     print("noise_mv is an estimate from .noise, not a transient figure")
     print(f"lead_ps = {leads[chosen] * 1e12:.2f}")
+    print(f"lead_below_ps = {(leads[chosen] + below_shift) * 1e12:.2f}")
     print(f"tau_ps = {measured['comparator']['fits']['0.90'][0] * 1e12:.2f}")
     progress("done in %.0f s" % (time.time() - began))
 

@@ -75,7 +75,8 @@ def decide(params, array, held, code, rng=None):
     top = np.array(held, dtype=float)
     count = top.shape[1]
     bottom = dac.track_state(params, count)
-    limit = params.deadline_s[code] - params.lead_s[code]
+    limit_above = params.deadline_s[code] - params.lead(code)
+    limit_below = params.deadline_s[code] - params.lead(code, above=False)
     bits = np.zeros((count, STEPS), dtype=int)
     lsb = np.zeros(count, dtype=int)
     active = np.ones(count, dtype=bool)
@@ -88,6 +89,7 @@ def decide(params, array, held, code, rng=None):
         common = top.mean(axis=0)
         tau, td = comparator(params, common)
         td = side_td(residue, params.offset_v, td, skew(params, common))
+        limit = np.where(residue > params.offset_v, limit_above, limit_below)
         late = decision_time(residue, tau, params.offset_v, td) > limit
         bit = residue > params.offset_v
 

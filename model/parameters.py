@@ -50,6 +50,7 @@ class Parameters:
 
     # optional
     skew_s: tuple = ()
+    lead_below_s: tuple = ()
     group_units_p: tuple = NOMINAL_UNITS
     group_units_n: tuple = NOMINAL_UNITS
     sample_rate_hz: float = 10e6
@@ -60,6 +61,12 @@ class Parameters:
     sine_amplitude_v: float = 1.08
     sine_phase_rad: float = 0.0
     source: str = ""
+
+    def lead(self, code, above=True):
+        """Lead at code for decisions above voff, or below it."""
+        if above or not self.lead_below_s:
+            return self.lead_s[code]
+        return self.lead_below_s[code]
 
     @classmethod
     def from_dict(cls, values):
@@ -117,6 +124,8 @@ class Parameters:
             raise ModelError(f"deadline_s needs {TRIM_CODES} values, one per trim code")
         if len(self.lead_s) != TRIM_CODES:
             raise ModelError(f"lead_s needs one value or {TRIM_CODES}, one per trim code")
+        if self.lead_below_s and len(self.lead_below_s) != TRIM_CODES:
+            raise ModelError(f"lead_below_s needs {TRIM_CODES} values, one per trim code")
         if self.skew_s and len(self.skew_s) != len(self.comparator_common_v):
             raise ModelError("skew_s needs one value per point of comparator_common_v")
         for name in ("group_units_p", "group_units_n"):

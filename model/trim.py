@@ -56,8 +56,9 @@ def band_edges(params, code):
     common = params.common_v + float(pedestal(params, np.zeros(1)).mean())
     tau, td = converter.comparator(params, common)
     skew = float(converter.skew(params, common))
-    return tuple(float(half_width(params.deadline_s[code], params.lead_s[code], tau, td + sign * skew / 2))
-                 for sign in (1, -1))
+    below = half_width(params.deadline_s[code], params.lead(code, above=False), tau, td + skew / 2)
+    above = half_width(params.deadline_s[code], params.lead(code), tau, td - skew / 2)
+    return float(below), float(above)
 
 
 def run_trim(params, array=None):

@@ -10,7 +10,7 @@ import pytest
 from measure.transfer import LSB8
 from model.converter import Parameters
 from model.errors import ModelError
-from model.trim import band_half_width, flag_rate, pick_code, run_trim
+from model.trim import band_edges, band_half_width, flag_rate, pick_code, run_trim
 
 CASES = Path(__file__).parent / "cases"
 IDEAL = json.loads((CASES / "model_ideal.json").read_text())
@@ -87,3 +87,21 @@ def test_half_width_follows_the_common_mode_pedestal():
                                    "pedestal_common_v": [0.01, 0.01, 0.01]})
     print("checking the band at a 10 mV common-mode pedestal")
     assert band_half_width(params, 14) == pytest.approx(LSB8 / 2 * math.exp(-4e-12 / 40e-12), rel=1e-9)
+
+
+def test_band_edges_follow_the_slower_side():
+    print("widening the band below voff by a skew of 20 ps and by 10 ps more lead")
+    tau = IDEAL["tau_s"][0]
+    plain_below, plain_above = band_edges(Parameters.from_dict(IDEAL), 14)
+    assert plain_below == pytest.approx(plain_above)
+
+    skewed = dict(IDEAL, skew_s=[20e-12] * len(IDEAL["comparator_common_v"]))
+    below, above = band_edges(Parameters.from_dict(skewed), 14)
+    assert below == pytest.approx(plain_below * math.exp(10e-12 / tau))
+    assert above == pytest.approx(plain_above * math.exp(-10e-12 / tau))
+
+    lead = IDEAL["lead_s"] if isinstance(IDEAL["lead_s"], list) else [IDEAL["lead_s"]] * 32
+    slower = dict(IDEAL, lead_below_s=[value + 10e-12 for value in lead])
+    below, above = band_edges(Parameters.from_dict(slower), 14)
+    assert below == pytest.approx(plain_below * math.exp(10e-12 / tau))
+    assert above == pytest.approx(plain_above)

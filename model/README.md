@@ -8,14 +8,24 @@ C_g dV_g / C_side as the sequencer switches the DAC's six groups, with every
 unit of both sides drawn on its own. Each of the seven comparisons adds the
 comparator's input-referred noise to the residue and times out when
 
-    T(v) = -tau ln|v - voff| + td  >  deadline[code] - lead
+    T(v) = -tau ln|v - voff| + td -+ skew / 2  >  deadline[code] - lead[code]
 
-with tau and td taken at the comparison's common mode. A timeout ends the frame
-as the sequencer does (that bit 0, every later bit 1, LSB 1), so the middle
-band about voff has the half-width
+(with the upper signs above voff)
 
-    b = exp((td - deadline[code] + lead) / tau)
+with tau, td and skew taken at the comparison's common mode. The drawn
+comparator decides faster above voff than below it, by skew at the same tau,
+so td - skew / 2 holds above voff and td + skew / 2 below. The lead is how far
+ahead of the deadline the detector needs the decision, and it changes with the
+fine trim bits because they shape dl's edge, and between the detector's two
+halves, so each side has its own. A timeout ends the frame as the
+sequencer does (that bit 0, every later bit 1, LSB 1), so the middle band has
+the half-widths
 
+    b = exp((td +- skew / 2 - deadline[code] + lead[code]) / tau)
+
+(the upper sign below voff)
+
+below and above voff.
 and an ideal trim gives b = 4.6875 mV, half an LSB8.
 
 Every conversion starts tracking from the top-plate voltage that the previous
@@ -68,10 +78,12 @@ The file is one JSON object in SI units. Unknown names are an error.
 | `pedestal_common_v`, `pedestal_diff_v` | V | Common-mode and differential pedestal at those inputs; the p side takes common + diff / 2 |
 | `tracking_s` | s | Tracking time |
 | `comparator_common_v`, `tau_s`, `td_s` | V, s, s | Decision-time fit at each comparator common mode |
+| `skew_s` | s | td below voff less td above it, at each comparator common mode; empty for none |
 | `offset_v` | V | Trip point voff, input-referred |
 | `noise_rms_v` | V | Input-referred comparator noise, rms, an estimate |
 | `deadline_s` | s | Deadline after the comparator clock, 32 values, one per trim code |
-| `lead_s` | s | How far ahead of the deadline a decision must come to be read as decided |
+| `lead_s` | s | How far ahead of the deadline a decision above voff must come to be read as decided, one value for every code or 32 values |
+| `lead_below_s` | s | The same for decisions below voff, 32 values; empty to take `lead_s` |
 | `group_units` | count | Units in groups 1 to 6 of both sides, by default 32, 16, 8, 4, 2, 1 |
 | `group_units_p`, `group_units_n` | count | Units per group of one side, in place of `group_units` |
 | `sample_rate_hz` | Hz | Conversion rate, by default 10e6 |
@@ -94,7 +106,32 @@ Tables are interpolated linearly, and their end values hold beyond their ends.
 | `converter.held_dc`, `converter.held_sine`, `converter.decide` | The sampling and the conversion on their own |
 | `trim.run_trim(params, array)` | Picked code, its half-width, its flag rate and the rate of every code |
 | `metrics.transition_levels(code_of)`, `metrics.linearity(levels)`, `metrics.sndr_db(codes)` | Transitions, DNL and INL, SNDR |
-| `timing.fit_decision_time`, `timing.decision_time`, `timing.half_width`, `timing.read_decision_times` | The decision-time fit and its equations |
+| `timing.fit_decision_time`, `timing.fit_decision_time_sides`, `timing.decision_time`, `timing.side_td`, `timing.half_width`, `timing.read_decision_times` | The decision-time fits and their equations |
+| `evaluate.evaluate(params)` | Trim, DNL and INL, and the coherent sine of one parameter set |
+
+## Parameters from the transistors
+
+The command bench `model` (`benches/model.py`) measures every parameter at the
+corner before it runs the model. The DAC's group counts and unit size come from
+the cdac netlist, and the mismatch coefficient from the kit's models. The
+sampler bench gives the unit, Cp, Ron(v) and the pedestal tables. The drawn
+core gives the trip point, the decision times at code 31 at 0.89, 0.90 and
+0.91 V common mode (fitted with a skew), the steady deadline of every code
+(the third cycle of each), and the noise estimate. The detector's lead is
+measured on the drawn core with the comparator's clock gates on a buffer of
+their own, moved in each cycle, so the decision slides past the delay line's
+own dl edge with the input at the target band edge. It is measured at code 16 and then at the
+code that the model trims to and its neighbours, and each other code takes the
+lead of the nearest measured code. The lead below the trip point is measured
+at the model's code, and its difference from the lead above is applied at
+every code. The bench then runs the transistors'
+trim from the model's code and compares the model's half-widths at the
+transistors' code with theirs.
+
+The noise estimate freezes the comparator at the start of integration (clock
+high, latch nodes held at vdd) and takes the input pair's white noise density
+from `.noise`, with KLU off, over a bandwidth of 1/(4 tau). ngspice has no
+periodic noise analysis, so this is an estimate and every printout says so.
 
 The model leaves out the 400 fF capacitor on each input leg, the DAC's settling
 and its drivers' resistance, the reference's source impedance, the
