@@ -51,8 +51,11 @@ none, and the test or run that covers it. Items marked open are listed in
      - blocker
      - Sampling budgets per corner, and gate drive boosted beyond each rail.
      - sampler bench at every corner (goals on Ron spread and tracking time
-       constant). Open: the model's SNDR at ss_cold and adc_sine at ss_cold as
-       a recorded run.
+       constant, which still miss at ss_cold and stay open). The model carries
+       the sampler's measured Ron(v) and pedestal, and its SNDR over 4096
+       conversions is held to 45 dB at every corner (row sndr). adc_sine at
+       ss_cold gave 46.6 dB on transistors (``make sine_corners``,
+       ``doc/runs.md``).
    * - 5
      - With 1.5 ns to resolve, the decision latch can leave dp mid-rail at the
        sequencer's sampling edge while md has fallen.
@@ -150,8 +153,9 @@ none, and the test or run that covers it. Items marked open are listed in
        with the common mode moved.
      - Row pedestal_cm_spread (at most 10 mV); row boundary_cm10, the boundary
        at 0.89 and 0.91 V inside 2.3 to 7.0 mV at every corner. Open: at
-       0.85 V the boundary is 7.3 to 8.6 mV, and the model's fit at these
-       common modes waits for the model.
+       0.85 V the boundary is 7.3 to 8.6 mV. The model fits the decision time
+       at 0.89, 0.90 and 0.91 V and takes each comparison at its own common
+       mode.
    * - 15
      - A converter whose middle level never appears reads every odd band one
        code off and still meets the 1-code limit of dc_inputs, so a 7-bit

@@ -1,12 +1,14 @@
 # Recorded runs
 
 Runs that are too long for CI or that check a bench itself are recorded here,
-failures too. Every figure is from the schematic.
+failures too. Each section says whether its figures come from the schematic, the
+extracted core or the model.
 
 ## Half time step
 
 A bench that times decisions must give the same figure when its largest time
-step is halved. `make halfstep` repeats these runs.
+step is halved. `make halfstep` repeats these runs. The figures below are from
+the schematic core, before it was drawn.
 
 | Bench | Corner | Step | Result | Half step | Result |
 |---|---|---|---|---|---|
@@ -124,9 +126,39 @@ not run with 10 ohm on this circuit; it held 45 dB with margin at every corner.
 The pin therefore needs nothing beyond the 4 pF that the macro carries, and
 the README's pin table states the source it was run with.
 
+## Sine at the slow and fast corners
+
+`make sine_corners` ran adc_sine, the whole converter with the extracted core
+and the sequencer, at ss_cold and ff_hot on commit 83a3d92, each at the code of
+`benches/trim_pins.inc` for its supply.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| SNDR of 32 coherent conversions at 4.69 MHz, 1.08 V peak (dB) | 46.57 | 48.88 |
+| Power from supply and reference, sequencer excluded (uW) | 158.9 | 225.3 |
+| eoc errors | 0 | 0 |
+
+Both hold the 45 dB of main_typical, which CI judges at tt alone. The model's
+SNDR over 4096 conversions is judged at every corner by the row sndr.
+
+## Model bench
+
+The model bench's own figures at tt with the default and half the largest time
+step (`signoff sim signoff/ambit.toml model --corner tt` with and without `--at
+tran_step=100e-12`, commit fe55342, before the lower side got its own lead):
+
+| Figure | 200 ps | 100 ps |
+|---|---|---|
+| sndr_db (model) | 48.60 | 48.59 |
+| code (model) and transistors' code | 14, 14 | 14, 14 |
+| Transistors' boundary below and above (mV) | 4.556, 3.886 | 4.532, 3.865 |
+| boundary_error_mv | 0.620 | 0.616 |
+| Detector lead at code 14 (ps) | 57.21 | 56.59 |
+| tau (ps) | 97.77 | 97.78 |
+
+`make halfstep` repeats this pair.
+
 ## Not run yet
 
-adc_sine at ss_cold and ff_hot (`make sine_corners`) has not been run on the
-extracted core, and CI has not been run on a two-core machine. The crossings of
-passives against transistors are not run. They are listed in
-`signoff/pending`.
+CI has not been run on a two-core machine. The crossings of passives against
+transistors are not run. They are listed in `signoff/pending`.
