@@ -50,7 +50,9 @@ wire loads. The schematic column is the same design with the core's
 schematic: the trim rows from `signoff sim signoff/ambit.toml trim --schematic
 --samples 0` on commit ebef080, which also shows how far the drawn wiring moves
 the delay line, and the converter rows from the runs of commit 89d216b, before
-the core was drawn (`doc/runs.md`). The Python model is not built yet.
+the core was drawn (`doc/runs.md`). The model rows come from `signoff sim
+signoff/ambit.toml model --corner tt,ss_cold,ff_hot` on commit a502d56, and the
+sequencer's rows from seq_bench and seq_reset on commit ee64b4b.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic tt, ss_cold, ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -74,7 +76,11 @@ the core was drawn (`doc/runs.md`). The Python model is not built yet.
 | DAC gain error at 90 % of full scale | at most 0.5 LSB8 | 0.02 | 0.32 | 0.43 | 0.28, 0.58, 0.08 | met |
 | Largest gate-to-channel voltage in the sampler | at most 1.95 V | 1.89 V | 1.86 V | 2.02 V | | open |
 | Core devices, extracted | at most 150 | 128 | | | | met |
-| SNDR from the model | at least 45 dB | | | | | model not built |
+| SNDR, 4096 coherent conversions at 5.00 MHz, 1.08 V peak (model) | at least 45 dB, stretch 47 dB | 48.56 dB | 48.48 dB | 48.61 dB | | met, stretch met |
+| Model's boundary against the transistors' at their trimmed code | at most 1 mV | 0.48 mV | 0.45 mV | 0.33 mV | | met |
+| Largest DNL of the model's transfer, end-point | at most 0.5 LSB8 | 0.06 | 0.03 | 0.08 | | met |
+| Sequencer against its clock-level reference (seq_bench) | 0 failures | 0 | | | | met |
+| Sequencer outputs unknown after power-up with en low (seq_reset) | 0 | 0 | | | | met |
 
 The schematic core's deadline steps exceed 0.4 tau because its fine string was
 fitted to the drawn delay line, whose wiring lengthens each fine step by about
@@ -167,8 +173,30 @@ Two commands cover normal use:
 | adc_idle | deck and post on the whole converter | error of the conversions that follow 20 us with en low, after the offset is removed |
 | adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
 | adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
+| model | command on the core, the sampler and the DAC, then the Python model | the model's SNDR, DNL, INL, trim code and boundary, the transistors' trim code and boundary from the model's code, their difference, the detector's lead and the noise estimate |
 | seq_bench | command on the sequencer RTL in Verilator | output samples, after every clock edge, that differ from the clock-level model in `measure/seqref.py` |
 | seq_reset | command on the sequencer RTL in Icarus | output pins still unknown after power-up with en held low as the pin table asks |
+
+## Model
+
+`model/` holds a Python model of the whole converter that reads like its
+equations: the sampler's tracking through Ron(v) with its pedestal, the DAC's
+charge steps with every unit drawn from the kit's MIM mismatch, and seven
+tri-level decisions against T(v) = -tau ln|v - voff| + td and the deadline
+less the detector's lead. The bench `model` measures each of these at the
+corner on the extracted core and the schematic sampler and DAC, runs the trim
+procedure (the code whose flag rate under uniform input is closest to 50 %),
+and reports DNL, INL and the SNDR of 4096 coherent conversions near Nyquist.
+It then runs the transistors' trim from the model's code and compares the two
+boundaries at the transistors' code. The comparator noise is an estimate from
+`.noise`. `model/README.md` gives the equations and the parameters.
+
+Four planted faults are patches in `tests/faults/`, each applied by `signoff
+run` to a copy: a fine trim bit swap in the delay line's schematic and layout
+(caught by delay_monotonic), crossed comparator outputs in the layout (caught
+by LVS in `signoff/core.toml`), a DAC unit missing from the 32-unit group
+(caught by model_dnl), and the literal timeout rule in the sequencer (caught by
+logic_bench).
 
 ## Layout of the repository
 
@@ -179,6 +207,7 @@ Two commands cover normal use:
 | `layout/` | Magic scripts that draw the core, and the script of its picture |
 | `benches/` | ngspice decks, bench commands and posts |
 | `measure/` | Measurement code (transfer, spectrum, boundary search, waveform reading) |
+| `model/` | The Python model of the converter (`model/README.md`) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Design review, design failures, recorded runs |
