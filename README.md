@@ -129,6 +129,7 @@ and `.ci/run` checks for them.
 | KLayout, Netgen | the DRC and LVS that signoff runs on the drawn core |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 | building the sequencer for d_cosim |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the sequencer's flow (seq_flow) |
 | signoff | the project's sign-off; only its last line `SIGNOFF PASS` is a sign-off |
 | Python 3.11 with numpy, scipy, pytest, matplotlib | measurement scripts and tests (`requirements.txt`) |
 | SKY130A PDK under `$PDK_ROOT` | device models and standard cells |
@@ -153,6 +154,7 @@ Two commands cover normal use:
 | `make crossings` | the trim bench at the eight vertices of process, supply and temperature |
 | `make drift` | the boundary at the code trimmed at tt, 1.8 V and 27 C, with supply and temperature moved |
 | `make halfstep` | trim and adc_dc at the default and at half the time step |
+| `make flow` | the seq_flow bench outside signoff, into `build/flow` |
 
 ## Benches
 
@@ -166,6 +168,7 @@ Two commands cover normal use:
 | adc_idle | deck and post on the whole converter | error of the conversions that follow 20 us with en low, after the offset is removed |
 | adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
 | adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
+| seq_flow | command on the sequencer's RTL | setup and hold slack after the kit's stock OpenROAD flow at its slow and fast Liberty corners, route and antenna violations, power at the typical corner |
 
 ## Layout of the repository
 
@@ -173,6 +176,7 @@ Two commands cover normal use:
 |---|---|
 | `circuit/` | SPICE subcircuits, one block a file |
 | `rtl/` | Sequencer and its d_cosim build |
+| `flow/` | The sequencer's OpenROAD flow settings, constraints and timing report, with the tests of its readers |
 | `layout/` | Magic scripts that draw the core, and the script of its picture |
 | `benches/` | ngspice decks, bench commands and posts |
 | `measure/` | Measurement code (transfer, spectrum, boundary search, waveform reading) |
