@@ -94,8 +94,10 @@ none, and the test or run that covers it. Items marked open are listed in
      - 1.2 ns from the falling clock edge to the DAC controls, as an output
        delay of the flow and as the bridges' delay.
      - The whole-converter benches set the sequencer's delay so that the DAC
-       controls move 1.2 ns after the edge at ss_cold. Open: the flow's slack
-       rows.
+       controls move 1.2 ns after the edge at ss_cold, and seq_flow holds the
+       routed sequencer to the same 1.2 ns (row logic_setup_slack). Open: at
+       the slow Liberty corner the controls leave 1.8 to 2.1 ns after the
+       edge.
    * - 10
      - Read literally, the timeout rule codes the band at +h above the region
        that reads 110.
@@ -159,7 +161,8 @@ none, and the test or run that covers it. Items marked open are listed in
      - The flow constrains dp, dn and md to arrive 4.5 ns after the rising
        edge and to hold for the decision hold that adc_dc measures (case 19),
        with the clock tree propagated.
-     - Open: seq_flow is not built.
+     - seq_flow (rows logic_setup_slack and logic_hold_slack). Open: the
+       setup slack at the slow Liberty corner.
    * - 17
      - The sequencer held trk high while en was low, so the boosted sampler
        gates floated. At ff_hot gp rose from -0.25 V to 0.97 V in 1 us and to

@@ -124,6 +124,24 @@ not run with 10 ohm on this circuit; it held 45 dB with margin at every corner.
 The pin therefore needs nothing beyond the 4 pF that the macro carries, and
 the README's pin table states the source it was run with.
 
+## Sequencer flow
+
+`signoff sim signoff/ambit.toml seq_flow` (the same bench as `make flow`) ran
+the sequencer alone through the kit's stock OpenROAD flow on commit 764cd74,
+on two cores. The figures are the flow's report on its own routed layout,
+extracted by OpenRCX, with the 5 % derate and one Liberty corner loaded at a
+time. The setup slack was -0.94 ns at the slow corner (ss, 1.6 V, -40 C),
+0.08 ns at the fast corner (ff, 1.95 V, -40 C) and -0.15 ns at the typical
+corner. The hold slack was 0.67 ns at the slow and 0.19 ns at the fast
+corner. The router left no DRC or antenna violation, and the power at the
+typical corner was 598 uW with the switching activity stated in
+`flow/report.tcl`. At the slow corner dp, dn and md miss the setup of the
+falling-edge registers by up to 0.94 ns, and the DAC controls leave 1.8 to
+2.1 ns after the falling edge against 1.2 ns, which `signoff/pending`
+records. The repair that chased these paths grew the cells from 2007 to
+2967 um2, 87 % of the core. The flow took 142 s and its three timing reports
+5 s more (114 s on an earlier run with the same flow settings).
+
 ## Not run yet
 
 adc_sine at ss_cold and ff_hot (`make sine_corners`) has not been run on the
