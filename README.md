@@ -136,6 +136,7 @@ and `.ci/run` checks for them.
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 | building the sequencer for d_cosim and its testbench |
 | Icarus Verilog 13 | the sequencer's reset test |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the sequencer's flow (seq_flow) |
 | signoff | the project's sign-off; only its last line `SIGNOFF PASS` is a sign-off |
 | Python 3.11 with numpy, scipy, pytest, matplotlib | measurement scripts and tests (`requirements.txt`) |
 | SKY130A PDK under `$PDK_ROOT` | device models and standard cells |
@@ -160,6 +161,7 @@ Two commands cover normal use:
 | `make crossings` | the trim bench at the eight vertices of process, supply and temperature |
 | `make drift` | the boundary at the code trimmed at tt, 1.8 V and 27 C, with supply and temperature moved |
 | `make halfstep` | trim and adc_dc at the default and at half the time step |
+| `make flow` | the seq_flow bench outside signoff, into `build/flow` |
 
 ## Benches
 
@@ -204,6 +206,7 @@ logic_bench).
 |---|---|
 | `circuit/` | SPICE subcircuits, one block a file |
 | `rtl/` | Sequencer and its d_cosim build |
+| `flow/` | The sequencer's OpenROAD flow settings, constraints and timing report |
 | `layout/` | Magic scripts that draw the core, and the script of its picture |
 | `benches/` | ngspice decks, bench commands and posts |
 | `measure/` | Measurement code (transfer, spectrum, boundary search, waveform reading) |
