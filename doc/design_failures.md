@@ -283,3 +283,37 @@ open as a layout refinement.
 resistor implant (86/20) once `drc style drc(full)` and `drc check` have run,
 so LVS read the resistors as res_generic_po. The core script writes the GDS
 before it runs the DRC.
+
+## Model
+
+**Detector lead from a forced dl edge.** The first lead measurement cut the
+delay line from dl and drove dl, or the gate of its output stage, from a
+linear ramp with the 20 to 80 % time of the real edge. It gave 64 to 70 ps at
+tt, where the decided and timed-out cycles of the transistors' band runs sit
+52 to 55 ps apart, so the model's band came out about 1 mV wide. The bench now
+keeps the delay line's own dl edge and moves the comparator's clock instead,
+on a clock buffer of its own, which gave 57 ps.
+
+**One td for both sides.** The drawn comparator decides 19 to 62 ps faster
+above its trip point than below it, and the detector's two halves need leads
+that differ by 4 to 10 ps. A symmetric fit put the model's lower band edge
+0.6 to 0.8 mV above the transistors'. The fit now carries a skew of td between
+the sides, and the lead is measured on both sides, which brought
+model_agreement to 0.33 to 0.48 mV.
+
+**Lead search at ss_cold.** The search narrowed its shifts of the comparator
+clock to the bracket of the last pass, but a decision's time moves by a few ps
+with the cycles before it, so a whole pass fell on one side and the search
+stopped. The passes now aim at margins between the last miss and the first
+capture, with 3 ps of guard.
+
+## Sequencer timing
+
+**Setup at the slow Liberty corner.** The routed sequencer misses setup by
+0.94 ns at ss, 1.6 V, -40 C with the 5 % derate (seq_flow). The 1.7 ns from
+the decision's 4.5 ns to the DAC controls' 6.2 ns must hold an input buffer, a
+register's setup and clock to output and an output buffer, 1.3 to 1.8 ns at
+that corner before any logic, and the clock tree's latency moves both ends
+alike. Speed and area mapping, a smaller die, no enable flops, no port buffers
+and a decode of the DAC registers apart from the timeout did not close it.
+Still open in `signoff/pending`.
