@@ -176,6 +176,27 @@ records. The repair that chased these paths grew the cells from 2007 to
 2967 um2, 87 % of the core. The flow took 142 s and its three timing reports
 5 s more (114 s on an earlier run with the same flow settings).
 
+## DAC controls as late as the routed sequencer
+
+The routed sequencer's DAC controls leave 1.8 to 2.1 ns after the falling edge
+at the slow Liberty corner (seq_flow). adc_dc ran at ss_cold on the extracted
+core with the bridges' delay raised from 0.9 to 1.8 ns, so that the controls
+move 2.1 ns after the edge (`signoff sim signoff/ambit.toml adc_dc --corner
+ss_cold` on a copy of commit 6c47ad3 with that one change to
+`benches/seq_params.inc`).
+
+| Figure | Controls at 1.2 ns (CI, commit b15a454) | Controls at 2.1 ns |
+|---|---|---|
+| Largest DC code error (codes) | 1 | 1 |
+| Band centres that do not read exactly | 1 | 0 |
+| eoc errors | 0 | 0 |
+| Sampling edges with dp, dn or md between logic levels | 0 | 1 |
+| Decision hold after the sampling edge (ns) | 5.96 | 2.17 |
+
+The converter still converts, but one sampling edge saw an undecided output
+and the decision hold fell to 2.2 ns, so the 1.2 ns budget of the DAC controls
+stands and the sequencer has to meet it.
+
 ## Not run yet
 
 CI has not been run on a two-core machine. The crossings of passives against
