@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref sine_corners crossings drift clean
+.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref sine_corners crossings drift mtbf clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_sine --corner tt
@@ -76,6 +76,10 @@ drift:
 	test -n "$$code" || { echo "drift: no trimmed code"; exit 1; }; \
 	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 -j 8 --at fixed_code=$$code \
 		--at vdd=1.6,1.8,1.95 --at temp=-40,27,85 --out build/drift/held
+
+# Decision latch MTBF at the slow corner, on the extracted core
+mtbf: rtl layout
+	$(SIGNOFF) sim signoff/ambit.toml mtbf --corner ss_cold --samples 0 --out build/mtbf
 
 clean:
 	rm -rf build
