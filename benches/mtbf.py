@@ -27,8 +27,9 @@ HOLD_CYCLES = 3
 SETTLED = (0.1, 0.9)
 SEARCH_WINDOW = 100e-12
 SEARCH_FLOOR = 2e-15
-DELTAS = [2e-15, 20e-15, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 3e-12, 5e-12, 7e-12, 10e-12, 14e-12, 20e-12, 40e-12]
-FIT_SPAN = 2.0
+DELTAS = [2e-15, 20e-15, 0.2e-12, 0.5e-12, 1e-12, 1.5e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12, 7e-12, 8.5e-12, 10e-12,
+          12e-12, 14e-12, 20e-12, 40e-12]
+FIT_WINDOW = (0.5, 1.0)
 WIRE_LOAD = "10f"
 TOLERANCE = "reltol=1e-5 trtol=1"
 TRIM_PINS = ROOT / "benches/trim_pins.inc"
@@ -233,28 +234,31 @@ def read_settles(path):
 
 # fit and MTBF
 
-# The MTBF is a transient figure of the extracted core. T0 is the aperture
-# that the fit gives, exp(c / tau) summed over the captured and the missed
-# side, so that T0 exp(-t / tau) is the span of margins still unsettled t
-# after dl. The fit takes only the points that settle within a factor of two
-# of the resolve time, where the latch's tau matters, and the MTBF takes the
-# decisions' arrival as spread evenly over the clock period.
+# The MTBF is a transient figure of the extracted core. The fit takes only
+# the points that settle between half the resolve time and the resolve time,
+# so tau is the latch's just before the sampling edge, and clkc's falling edge,
+# which kicks a latch still undecided after it, plays no part. T0 is the
+# aperture that the fit gives, exp(c / tau) summed over the captured and the
+# missed side, so that T0 exp(-t / tau) is the span of margins still unsettled
+# t after dl. The MTBF takes the decisions' arrival as spread evenly over the
+# clock period.
 
-def fit_latch(comparisons, resolve, span=FIT_SPAN):
-    """Fit settle = -tau ln|margin - margin0| + c, c apart for each side, near the resolve time.
+def fit_latch(comparisons, resolve, window=FIT_WINDOW):
+    """Fit settle = -tau ln|margin - margin0| + c, c apart for each side, to the points settling in window.
 
-    Only points settling within resolve / span to resolve * span are taken.
-    For a given margin0 the law is linear in tau and the two c, so margin0 is
-    searched between the nearest captured and missed points and the rest is
-    solved by least squares. Margins and times are in ps inside.
+    window gives the shortest and longest settle time taken, as shares of the
+    resolve time. For a given margin0 the law is linear in tau and the two c,
+    so margin0 is searched between the nearest captured and missed points and
+    the rest is solved by least squares. Margins and times are in ps inside.
     """
+    shortest, longest = window[0] * resolve, window[1] * resolve
     chosen = [c for c in comparisons
-              if c.side in ("c", "m") and math.isfinite(c.settle) and resolve / span <= c.settle <= resolve * span]
+              if c.side in ("c", "m") and math.isfinite(c.settle) and shortest <= c.settle <= longest]
     captured = np.array([c.margin for c in chosen if c.side == "c"]) * 1e12
     missed = np.array([c.margin for c in chosen if c.side == "m"]) * 1e12
     if captured.size < 2 or missed.size < 2 or captured.size + missed.size < 5:
-        raise bd.MeasureError(f"latch fit: {captured.size} captured and {missed.size} missed points settle "
-                              f"within a factor of {span:g} of the resolve time, at least 2 and 2 of 5 are needed")
+        raise bd.MeasureError(f"latch fit: {captured.size} captured and {missed.size} missed points settle within "
+                              f"{shortest * 1e9:.2f} to {longest * 1e9:.2f} ns, at least 2 and 2 of 5 are needed")
     if captured.min() <= missed.max():
         raise bd.MeasureError("latch fit: a capture at a smaller margin than a miss")
     margins = np.concatenate([captured, missed])

@@ -74,12 +74,12 @@ def test_final_side():
 @pytest.mark.parametrize("c_captured, c_missed", [(-52e-9, -54e-9), (-54e-9, -52e-9)])
 def test_fit_recovers_tau_and_both_sides(c_captured, c_missed):
     print(f"fitting tau 2.1 ns with c {c_captured * 1e9:.0f} ns captured and {c_missed * 1e9:.0f} ns missed")
-    deltas = [d * 1e-12 for d in (0.002, 0.2, 0.5, 1, 2, 3, 5, 7, 10, 14, 20)]
+    deltas = [d * 1e-12 for d in (0.002, 0.2, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 7, 8.5, 10, 12, 14, 20)]
     points = settle_points(2.1e-9, 133.7e-12, c_captured, c_missed, deltas + [-d for d in deltas])
     resolve = 3.3e-9
     fit = mtbf.fit_latch(points, resolve)
-    used = [p for p in points if resolve / 2 <= p.settle <= 2 * resolve]
-    assert fit.points == len(used) >= 4
+    used = [p for p in points if resolve / 2 <= p.settle <= resolve]
+    assert fit.points == len(used) >= 5
     assert fit.tau == pytest.approx(2.1e-9, rel=1e-3)
     assert fit.margin0 == pytest.approx(133.7e-12, abs=0.01e-12)
     assert fit.c_captured == pytest.approx(c_captured, abs=0.05e-9)
@@ -141,8 +141,8 @@ def test_trimmed_code_follows_the_pins_file(tmp_path):
 
 def test_fit_fails_on_a_capture_below_a_miss():
     print("fitting points whose sides are swapped at one margin")
-    deltas = [d * 1e-12 for d in (0.5, 1, 2, 3, 5, 7)]
+    deltas = [d * 1e-12 for d in (1.5, 2, 3, 4, 5, 6, 7)]
     points = settle_points(2.1e-9, 133.7e-12, -52e-9, -54e-9, deltas + [-d for d in deltas])
-    points[4].side = "m"
+    points[5].side = "m"
     with pytest.raises(bd.MeasureError):
         mtbf.fit_latch(points, 3.3e-9)
