@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref sine_corners crossings drift mtbf clean
+.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref sine_corners crossings drift mtbf plots clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_sine --corner tt
@@ -77,9 +77,15 @@ drift:
 	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 -j 8 --at fixed_code=$$code \
 		--at vdd=1.6,1.8,1.95 --at temp=-40,27,85 --out build/drift/held
 
-# Decision latch MTBF at the slow corner, on the extracted core
+# Decision latch MTBF at the slow corner, on the extracted core, and its plot
 mtbf: rtl layout
 	$(SIGNOFF) sim signoff/ambit.toml mtbf --corner ss_cold --samples 0 --out build/mtbf
+	$(PYTHON) benches/plot_latch.py build/mtbf/spec/mtbf/ss_cold
+
+# Datasheet plots of the model bench, by default from the run that make test leaves
+MODEL_RUNS ?= build/signoff/ambit/spec/model
+plots:
+	$(PYTHON) benches/plot_model.py $(MODEL_RUNS)
 
 clean:
 	rm -rf build
