@@ -124,6 +124,38 @@ not run with 10 ohm on this circuit; it held 45 dB with margin at every corner.
 The pin therefore needs nothing beyond the 4 pF that the macro carries, and
 the README's pin table states the source it was run with.
 
+## Decision latch MTBF
+
+`make mtbf` ran the mtbf bench on the extracted core at ss_cold (commit
+d4a0fae, 4 min 19 s on one core, 255 s of it in the bench). It bisects the
+comparator clock's shift at which the held decision turns from captured to
+missed, to 2 fs, sweeps 2 fs to 40 ps either side, and fits the time that
+dp, dn and md take to settle after dl. The same bench at tt ran as a scratch
+run on the same commit, for comparison. Both are transient figures of the
+extracted core.
+
+| Figure | ss_cold | tt |
+|---|---|---|
+| Trim code and detector lead (ps) | 19, 137.7 | 14, 57.2 |
+| Latch time constant tau_latch (ps) | 1649 | 390 |
+| dl to the sampling edge, resolve_ns (ns) | 3.294 | 3.954 |
+| Aperture T0 (ps) | 73.7 | 208.5 |
+| Margins still unsettled at the sampling edge, T0 exp(-resolve / tau) (ps) | 10.0 | 0.008 |
+| MTBF at 100 MHz and 70 M comparisons a second | 4.5e-13 years (14 us) | 5.6e-10 years (18 ms) |
+| Points fitted, rms residual (ps) | 11, 16 | 12, 13 |
+
+The fit takes the points that settle between half the resolve time and the
+resolve time. The settle time does not follow one logarithm over the whole
+sweep. Points within about 0.3 ps of the flip take up to 21 ns after the
+clocks stop, and clkc's falling edge kicks a latch still undecided after it.
+An earlier version of the bench (commit 84c47b6) fitted the points settling
+within a factor of two of the resolve time and gave 2138 ps, 52.9 ps and
+4.0e-13 years at ss_cold. tau depends on the window, while the span of
+unsettled margins at the sampling edge, about 10 ps, does not. The
+waveforms show why the latch is slow. Near the flip, qp stops at about
+0.7 V once dl has cut the capture stack, and only the 0.42/1 um keepers
+move it on. The plot is `doc/latch_settle.png`.
+
 ## Not run yet
 
 adc_sine at ss_cold and ff_hot (`make sine_corners`) has not been run on the
