@@ -302,6 +302,8 @@ def main():
     began = time.time()
     conditions = bd.Conditions.from_environment(args.step_ps * 1e-12)
     code = args.code if args.code is not None else trimmed_code(conditions.vdd)
+    if not 0 <= code <= 31:
+        raise bd.MeasureError(f"code {code} is outside 0 to 31")
 
     # trip point and the detector's lead at the trim code
     progress("bisecting the trip point at code 31")
@@ -343,7 +345,7 @@ def main():
     progress("fit over %d points, rms %.1f ps, margin0 %.3f ps, c %.0f and %.0f ps" % (
         fit.points, fit.rms * 1e12, fit.margin0 * 1e12, fit.c_captured * 1e12, fit.c_missed * 1e12))
     years = mtbf_seconds(resolve, fit.tau, fit.aperture()) / YEAR
-    print("figures below are transient figures of the extracted core")
+    print("figures below come from transients of the core netlist that signoff gives")
     print(f"tau_latch_ps = {fit.tau * 1e12:.2f}")
     print(f"resolve_ns = {resolve * 1e9:.3f}")
     print(f"aperture_ps = {fit.aperture() * 1e12:.4g}")
