@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref sine_corners crossings drift flow clean
+.PHONY: all rtl layout inputs test pytest signoff pending halfstep vref sine_corners crossings drift flow mtbf plots clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_sine --corner tt
@@ -82,6 +82,16 @@ drift:
 # The sequencer alone through the kit's stock OpenROAD flow
 flow:
 	$(PYTHON) benches/seq_flow.py --out build/flow
+
+# Decision latch MTBF at the slow corner, on the extracted core, and its plot
+mtbf: rtl layout
+	$(SIGNOFF) sim signoff/ambit.toml mtbf --corner ss_cold --samples 0 --out build/mtbf
+	$(PYTHON) benches/plot_latch.py build/mtbf/spec/mtbf/ss_cold
+
+# Datasheet plots of the model bench, by default from the run that make test leaves
+MODEL_RUNS ?= build/signoff/ambit/spec/model
+plots:
+	$(PYTHON) benches/plot_model.py $(MODEL_RUNS)
 
 clean:
 	rm -rf build
