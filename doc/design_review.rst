@@ -66,7 +66,10 @@ none, and the test or run that covers it. Items marked open are listed in
        logic levels (goal of zero). seq_bench sets dp equal to dn, both low
        and both high, at each of the seven comparisons and checks the code
        and the DAC controls against the reference model (row logic_bench).
-       Open: the latch MTBF in the datasheet.
+       The mtbf bench measures the latch on the extracted core (``make
+       mtbf``). Open: its time constant is 1.65 ns at ss_cold, so the MTBF is
+       about 14 us, which the datasheet states (``signoff/pending``,
+       latch_mtbf).
    * - 6
      - A trim step from 15 to 16 whose low bits fall before the top bit rises
        passes through code 0, and every later comparison times out.
@@ -140,10 +143,11 @@ none, and the test or run that covers it. Items marked open are listed in
      - minor
      - One trim search within 90 s of one core, and the CI log gives the time
        of each bench.
-     - The CI log's bench times. The clean-clone CI runs of commits b15a454
-       and c387a18 took 157 and 180 core-minutes. Open: one trim search of the extracted core
-       takes 76 s alone but up to 95 s beside other runs, and no run on two
-       cores is recorded.
+     - The CI log's bench times. The clean-clone CI run of commit 9dac7fe
+       took 31 minutes on 8 cores and about 193 core-minutes, with the model,
+       the sequencer's flow and a third planted fault added. Open: one trim
+       search of the extracted core takes 76 s alone but up to 118 s beside
+       other runs, and no run on two cores is recorded.
    * - 14
      - The comparator's speed changes about 20 % per 50 mV of common mode, so
        a 50 mV common-mode pedestal moves the boundary out of its window while
