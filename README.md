@@ -43,16 +43,18 @@ across the top.
 ## Results
 
 The figures below come from `signoff run signoff/ambit.toml`, run by `make
-test` in a clean clone of commit b15a454 (CI, `build/signoff/ambit/spec/values.csv`).
+test` in a clean clone of commit 9dac7fe (CI, `build/signoff/ambit/spec/values.csv`).
 The core (comparator, detector and delay line) is the extracted layout, and the
 sampler, the DAC and the kit cells are transistor schematics with estimated
 wire loads. The schematic column is the same design with the core's
 schematic: the trim rows from `signoff sim signoff/ambit.toml trim --schematic
 --samples 0` on commit ebef080, which also shows how far the drawn wiring moves
 the delay line, and the converter rows from the runs of commit 89d216b, before
-the core was drawn (`doc/runs.md`). The model rows come from `signoff sim
-signoff/ambit.toml model --corner tt,ss_cold,ff_hot` on commit a502d56, and the
-sequencer's rows from seq_bench and seq_reset on commit ee64b4b.
+the core was drawn (`doc/runs.md`). Model rows come from the Python model,
+whose parameters the model bench measures in the same run. The sequencer's
+rows are its RTL in Verilator and Icarus and its routed layout from the kit's
+stock OpenROAD flow. The datasheet (`doc/datasheet.md`) gives the same figures
+for an integrator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic tt, ss_cold, ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -81,6 +83,10 @@ sequencer's rows from seq_bench and seq_reset on commit ee64b4b.
 | Largest DNL of the model's transfer, end-point | at most 0.5 LSB8 | 0.06 | 0.03 | 0.08 | | met |
 | Sequencer against its clock-level reference (seq_bench) | 0 failures | 0 | | | | met |
 | Sequencer outputs unknown after power-up with en low (seq_reset) | 0 | 0 | | | | met |
+| Sequencer setup slack after routing, slow and fast Liberty corners, 5 % derate (seq_flow) | at least 0 ns | -0.95 ns | | | | open |
+| Sequencer hold slack after routing, as above | at least 0 ns | 0.20 ns | | | | met |
+| Sequencer routing and antenna violations | 0 | 0 | | | | met |
+| Sequencer power at the typical Liberty corner | printed | 593 uW | | | | measured |
 
 The schematic core's deadline steps exceed 0.4 tau because its fine string was
 fitted to the drawn delay line, whose wiring lengthens each fine step by about
@@ -160,8 +166,10 @@ Two commands cover normal use:
 | `make sine_corners` | adc_sine at ss_cold and ff_hot |
 | `make crossings` | the trim bench at the eight vertices of process, supply and temperature |
 | `make drift` | the boundary at the code trimmed at tt, 1.8 V and 27 C, with supply and temperature moved |
-| `make halfstep` | trim and adc_dc at the default and at half the time step |
+| `make halfstep` | trim, adc_dc and the model bench at the default and at half the time step |
 | `make flow` | the seq_flow bench outside signoff, into `build/flow` |
+| `make mtbf` | the decision latch's time constant and MTBF at ss_cold on the extracted core, and `doc/latch_settle.png` |
+| `make plots` | the datasheet's model plots in `doc/` from the model runs of `make test` |
 
 ## Benches
 
@@ -176,6 +184,7 @@ Two commands cover normal use:
 | adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
 | adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
 | model | command on the core, the sampler and the DAC, then the Python model | the model's SNDR, DNL, INL, trim code and boundary, the transistors' trim code and boundary from the model's code, their difference, the detector's lead and the noise estimate |
+| mtbf | command on the core, run by `make mtbf` only | the decision latch's time constant, the time from dl to the sampling edge, and the MTBF |
 | seq_bench | command on the sequencer RTL in Verilator | output samples, after every clock edge, that differ from the clock-level model in `measure/seqref.py` |
 | seq_reset | command on the sequencer RTL in Icarus | output pins still unknown after power-up with en held low as the pin table asks |
 

@@ -92,7 +92,7 @@ MTBF).
 
 The input legs are driven through 1 kohm each in every bench. With that
 source the tracking time constant is 4.15 ns at tt and 4.87 ns at ss_cold
-(schematic sampler, CI run of commit b15a454), so a stiffer source leaves you
+(schematic sampler, CI run of commit 9dac7fe), so a stiffer source leaves you
 more margin in the 30 ns of tracking.
 
 ### Enable and trim rules
@@ -131,9 +131,9 @@ with 8192 seeded inputs a code.
 | ss_cold (1.6 V, -40 C) | 19 | 3.82, 4.79 mV | 19 | 50.0 % |
 | ff_hot (1.95 V, 85 C) | 10 | 4.31, 5.00 mV | 10 | 51.6 % |
 
-The transistor columns are the trim bench in the CI run of commit b15a454.
-The model columns are `signoff sim signoff/ambit.toml model --corner
-tt,ss_cold,ff_hot` on commit a502d56.
+Both are from the clean-clone CI run of commit 9dac7fe (`make test`), the
+transistor columns from the trim bench and the model columns from the model
+bench.
 
 At the eight vertices of process (ss, ff), supply (1.6, 1.95 V) and
 temperature (-40, 85 C) the trim bench finds codes 9 to 20, with every
@@ -158,12 +158,11 @@ DC codes were the same as with an ideal source, and the SNDR was 50.3, 48.6 and
 
 ## Characteristics
 
-Extracted figures are from the CI run of commit b15a454 (`signoff run
-signoff/ambit.toml` by `make test` in a clean clone), unless the row names
-another run. Schematic marks the sampler and DAC bench, whose blocks are
-schematics. Model figures are from `signoff sim signoff/ambit.toml model
---corner tt,ss_cold,ff_hot` on commit a502d56. The closing run of the project
-will replace these figures.
+Figures are from the clean-clone CI run of commit 9dac7fe (`signoff run
+signoff/ambit.toml` by `make test`), unless the row names another run.
+Extracted marks benches that hold the drawn core, schematic marks the sampler
+and DAC bench, whose blocks are schematics, and model marks the Python model
+with its parameters measured in the same run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind and run |
 |---|---|---|---|---|---|
@@ -191,6 +190,12 @@ will replace these figures.
 | DAC gain error at 90 % of full scale | at most 0.5 LSB8 | 0.02 | 0.32 | 0.43 | schematic |
 | Largest gate-to-channel voltage in the sampler | at most 1.95 V | 1.89 V | 1.86 V | 2.02 V | schematic, not met at ff_hot |
 | Core devices | at most 150 | 128 | | | extracted |
+| Sequencer against its clock-level reference | 0 failures | 0 | | | seq_bench, RTL in Verilator |
+| Sequencer outputs unknown after power-up with en low | 0 | 0 | | | seq_reset, RTL in Icarus |
+| Sequencer setup slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | -0.95 ns | | | seq_flow, routed, not met at the slow corner |
+| Sequencer hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.20 ns | | | seq_flow, routed |
+| Sequencer routing and antenna violations | 0 | 0 | | | seq_flow, routed |
+| Sequencer power at the typical Liberty corner | | 593 uW | | | seq_flow, with the activity of `flow/report.tcl` |
 
 The model's spectrum at tt is `doc/model_spectrum.png` and the transistors'
 is `doc/spectrum.png`. `doc/dnl_inl.png` shows the model's DNL and INL at each
@@ -229,7 +234,7 @@ open item of the design, with no fix yet.
 
 ## Figures not met yet
 
-These items are not met yet. `signoff/pending` lists every one but the last.
+These items are not met yet, and `signoff/pending` lists each of them.
 
 - The sampler's Ron spread is 454 ps at ss_cold against 400 ps, and its
   tracking time constant 4.87 ns against 4.5 ns, because the NMOS switch fades
@@ -244,11 +249,15 @@ These items are not met yet. `signoff/pending` lists every one but the last.
   and at the hot vertices at 1.6 V the largest deadline step is 0.59 to
   0.72 tau. No row covers the vertices, where every boundary stays within
   2.3 to 7.0 mV.
-- The sequencer has not been through the OpenROAD flow, so its setup and
-  hold slack, routing, power and the 1.2 ns output delay of the DAC controls
-  at ss_cold are not checked.
+- The routed sequencer misses setup by 0.95 ns at the slow Liberty corner
+  (ss, 1.6 V, -40 C, 5 % derate), and its DAC controls leave 1.8 to 2.1 ns
+  after the falling edge against the 1.2 ns that the converter benches
+  assume. With the controls at 2.1 ns, adc_dc at ss_cold saw one undecided
+  sampling edge (`doc/runs.md`).
 - The decision latch's MTBF is far too short (see above). The specification
   has no row for it.
+- At 0.85 V of input common mode the boundary reaches 7.23 mV at ff_hot. The
+  converter keeps the comparator within 0.89 to 0.91 V, where it holds.
 
 ## Changes from the published design
 
