@@ -317,3 +317,18 @@ that corner before any logic, and the clock tree's latency moves both ends
 alike. Speed and area mapping, a smaller die, no enable flops, no port buffers
 and a decode of the DAC registers apart from the timeout did not close it.
 Still open in `signoff/pending`.
+
+## Detector
+
+**Decision latch MTBF.** Once dl cuts the capture stack, only the keepers of
+0.42/1 um drive qp and qn, so a decision that arrives as dl rises leaves the
+latch with a time constant of 1.65 ns at ss_cold and an MTBF of about 14 us
+(`make mtbf`). Shorter keepers were drawn and extracted twice. With 0.15 um
+on both keeper devices the p side never captured at ss_cold, because the
+keeper PMOS beat the capture stack. With 0.15 um on the keeper NMOS alone the
+n side's latch no longer reset within the clear pulse at ss_cold, so dp and dn
+both stayed high and every comparison read as a timeout. A keeper strong
+enough to regenerate must be switched off while the stack captures and the
+pulse clears, so it needs a series device gated from the deadline flag. Still
+open in `signoff/pending`.
+
