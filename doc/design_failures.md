@@ -329,6 +329,9 @@ keeper PMOS beat the capture stack. With 0.15 um on the keeper NMOS alone the
 n side's latch no longer reset within the clear pulse at ss_cold, so dp and dn
 both stayed high and every comparison read as a timeout. A keeper strong
 enough to regenerate must be switched off while the stack captures and the
-pulse clears, so it needs a series device gated from the deadline flag. Still
-open in `signoff/pending`.
+pulse clears, so it needs a series device gated from the deadline flag. That
+was drawn for the keeper NMOS, but the two extra columns widened the detector,
+and Magic's full DRC flagged the delay line's bottom rail against the core's
+shapes above the detector, so it was not extracted or simulated. Still open in
+`signoff/pending`.
 
