@@ -229,9 +229,10 @@ comparison in a thousand leaves dp, dn or md between 10 and 90 % of vdd at the
 sampling edge, some 70 000 times a second while the converter runs. The
 sequencer's flip-flops may then read that decision differently from one
 another, and the code can be wrong by more than one code. The latch's keepers
-(0.42/1 um) regenerate slowly once dl has cut the capture stack. Shorter
-keepers stopped the capture or the clear pulse at ss_cold, so the fix needs a
-keeper that is switched on only after dl. This is an open item of the design.
+(0.42/1 um) regenerate slowly once dl has cut the capture stack, and about
+mid-rail at 1.6 V and -40 C the latch's forward inverter has almost no gain.
+Stronger or gated keepers did not help (`doc/design_failures.md`). This is an
+open item of the design.
 
 ## Figures not met yet
 

@@ -329,9 +329,17 @@ keeper PMOS beat the capture stack. With 0.15 um on the keeper NMOS alone the
 n side's latch no longer reset within the clear pulse at ss_cold, so dp and dn
 both stayed high and every comparison read as a timeout. A keeper strong
 enough to regenerate must be switched off while the stack captures and the
-pulse clears, so it needs a series device gated from the deadline flag. That
-was drawn for the keeper NMOS, but the two extra columns widened the detector,
-and Magic's full DRC flagged the delay line's bottom rail against the core's
-shapes above the detector, so it was not extracted or simulated. Still open in
-`signoff/pending`.
+pulse clears, so it needs a series device gated from the deadline flag. A
+keeper NMOS of 0.15 um in series with an NMOS gated by dd, with the keeper
+PMOS at 0.5 um, was drawn and extracted (DRC and LVS clean, trim codes
+unchanged), and the latch still settled with a time constant of 1.58 ns at
+ss_cold. qp was left at 0.5 to 0.9 V while dp, driven by the forward inverter
+into its 10 fF bridge load, sat near 0.3 V: at 1.6 V and -40 C both of that
+inverter's devices are close to threshold about mid-rail, so the loop has
+almost no gain. A fix needs a low-Vt regenerative pair on qp and qn, switched
+on after dl and kept apart from dp's load. Still open in `signoff/pending`.
+
+The wider detector first broke Magic's full DRC, because the vss strap right
+of the detector then landed on the delay line's tap contacts. The strap was
+moved 0.2 um closer to the detector for that trial only.
 
