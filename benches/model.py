@@ -27,12 +27,12 @@ TIMING_OFFSETS = [-10e-3, -7e-3, -5e-3, -3.5e-3, -2.5e-3, -1.2e-3, -0.6e-3,
                   0.6e-3, 1.2e-3, 2.5e-3, 3.5e-3, 5e-3, 7e-3, 10e-3]
 COMMON_MODES = (0.89, 0.90, 0.91)
 TARGET = 2 * bd.TARGET_MV * 1e-3
-LEAD_START = 16
-LEAD_WINDOW = 0.3e-9
-LEAD_GUARD = 3e-12
+SETUP_START = 16
+SETUP_WINDOW = 0.3e-9
+SETUP_GUARD = 3e-12
 TRACKING = 30e-9
-LEAD_POINTS = 9
-LEAD_PASSES = 3
+SETUP_POINTS = 9
+SETUP_PASSES = 3
 NOISE_FREQUENCY = 1e8
 BAND_RELATIVE = 0.05
 BAND_RESOLUTION = 0.1e-3
@@ -137,7 +137,7 @@ def comparator_timing(conditions, trip):
     return fits, rows
 
 
-# detector lead
+# detector setup time
 
 def split_clock(netlist, folder):
     """Copy the netlist with the comparator's clock gates moved from clkc to a net of their own."""
@@ -161,7 +161,7 @@ def split_clock(netlist, folder):
     return path
 
 
-def detector_lead(conditions, trip, code, side=1):
+def detector_setup(conditions, trip, code, side=1):
     """Least time from the comparator's decision to the deadline that the detector still captures.
 
     The comparator's clock gates get a buffer of their own, the same kit cell
@@ -174,10 +174,10 @@ def detector_lead(conditions, trip, code, side=1):
                           conditions.folder, conditions.vdd, conditions.step, conditions.kit_cells)
     vdiff = trip + side * TARGET / 2
     vdd = conditions.vdd
-    shifts = list(np.linspace(-LEAD_WINDOW, LEAD_WINDOW, LEAD_POINTS))
+    shifts = list(np.linspace(-SETUP_WINDOW, SETUP_WINDOW, SETUP_POINTS))
     captured, missed = [], []
-    for number in range(LEAD_PASSES):
-        name = f"lead{number}"
+    for number in range(SETUP_PASSES):
+        name = f"setup{number}"
         deck, wave = bd.core_deck(split, name, [vdiff] * (len(shifts) + 1), code)
 
         # comparator clock: clk's edges moved by each cycle's shift
@@ -206,7 +206,7 @@ def detector_lead(conditions, trip, code, side=1):
         # aim the next shifts at the margins between the last miss and the first capture,
         # since a decision's time moves a little with the cycles before it
         reach = float(np.mean([m + s for m, s in zip(margins, shifts)]))
-        aims = np.linspace(max(missed) - LEAD_GUARD, min(captured) + LEAD_GUARD, LEAD_POINTS)
+        aims = np.linspace(max(missed) - SETUP_GUARD, min(captured) + SETUP_GUARD, SETUP_POINTS)
         shifts = list(reach - aims)
     return (max(missed) + min(captured)) / 2, min(captured) - max(missed)
 
@@ -284,7 +284,7 @@ def transistor_trim(conditions, trip, start, predicted):
 
 
 def measure_parameters(conditions):
-    """Every block figure that the model takes but the detector's lead, simulated at the corner."""
+    """Every block figure that the model takes but the detector's setup time, simulated at the corner."""
     measured = {}
 
     # DAC from the netlist and the kit
@@ -327,11 +327,11 @@ def measure_parameters(conditions):
     return measured
 
 
-def model_parameters(measured, leads, below_shift, corner):
+def model_parameters(measured, setups, below_shift, corner):
     """The model's parameter set from the block figures.
 
-    leads maps codes to the leads measured above the trip point, and below_shift
-    is how much longer the lead is below it.
+    setups maps codes to the setup times measured above the trip point, and below_shift
+    is how much longer the setup time is below it.
     """
     figures, tables = measured["sampler"]["figures"], measured["sampler"]["tables"]
     fits = measured["comparator"]["fits"]
@@ -339,9 +339,9 @@ def model_parameters(measured, leads, below_shift, corner):
     levels = [round(0.3 + 0.1 * k, 3) for k in range(13)]
     ron = [(p + n) / 2 for p, n in zip(tables["ron_p"], tables["ron_n"])]
 
-    # each code takes the lead of the nearest measured code
-    known = sorted(leads)
-    lead = [leads[min(known, key=lambda c: (abs(c - code), c))] for code in range(32)]
+    # each code takes the setup time of the nearest measured code
+    known = sorted(setups)
+    setup = [setups[min(known, key=lambda c: (abs(c - code), c))] for code in range(32)]
     return {
         "source": f"block runs of the extracted core and the schematic sampler and DAC at {corner}",
         "group_units": measured["dac"]["counts"],
@@ -365,8 +365,8 @@ def model_parameters(measured, leads, below_shift, corner):
         "offset_v": fits["0.90"][1],
         "noise_rms_v": measured["noise"]["rms_v"],
         "deadline_s": measured["deadlines_s"],
-        "lead_s": lead,
-        "lead_below_s": [value + below_shift for value in lead],
+        "setup_s": setup,
+        "setup_below_s": [value + below_shift for value in setup],
     }
 
 
@@ -380,49 +380,49 @@ def main():
     measured = measure_parameters(conditions)
     trip = measured["comparator"]["trip_v"]
 
-    # detector lead where the model trims, until the trim stays among measured codes
-    leads, code = {}, LEAD_START
+    # detector setup time where the model trims, until the trim stays among measured codes
+    setups, code = {}, SETUP_START
 
-    def measure_lead(near, side=1):
-        lead, bracket = detector_lead(conditions, trip, near, side)
-        progress("detector lead %.1f ps at code %d, decisions %s the trip point (bracket %.1f ps)" % (
-            lead * 1e12, near, "above" if side > 0 else "below", bracket * 1e12))
-        return lead
+    def measure_setup(near, side=1):
+        setup, bracket = detector_setup(conditions, trip, near, side)
+        progress("detector setup time %.1f ps at code %d, decisions %s the trip point (bracket %.1f ps)" % (
+            setup * 1e12, near, "above" if side > 0 else "below", bracket * 1e12))
+        return setup
 
-    leads[code] = measure_lead(code)
+    setups[code] = measure_setup(code)
     below_shift = 0.0
     for _ in range(3):
-        params = Parameters.from_dict(model_parameters(measured, leads, below_shift, corner))
+        params = Parameters.from_dict(model_parameters(measured, setups, below_shift, corner))
         trimmed = run_trim(params)
         progress("model trims to code %d, flag rate %.3f" % (trimmed.code, trimmed.rate))
-        missing = [c for c in (trimmed.code - 1, trimmed.code, trimmed.code + 1) if 0 <= c <= 31 and c not in leads]
+        missing = [c for c in (trimmed.code - 1, trimmed.code, trimmed.code + 1) if 0 <= c <= 31 and c not in setups]
         if not missing:
             break
         for near in missing:
-            leads[near] = measure_lead(near)
+            setups[near] = measure_setup(near)
 
-    # the lower side's lead at the model's code
-    below_shift = measure_lead(trimmed.code, -1) - leads[trimmed.code]
-    params = Parameters.from_dict(model_parameters(measured, leads, below_shift, corner))
+    # the lower side's setup at the model's code
+    below_shift = measure_setup(trimmed.code, -1) - setups[trimmed.code]
+    params = Parameters.from_dict(model_parameters(measured, setups, below_shift, corner))
 
     # transistors' trim, started at the model's code
     predicted = {c: 2 * band_half_width(params, c) for c in range(32)}
     chosen, (below, above), bands = transistor_trim(conditions, trip, trimmed.code, predicted)
-    if chosen not in leads:
-        leads[chosen] = measure_lead(chosen)
-        params = Parameters.from_dict(model_parameters(measured, leads, below_shift, corner))
+    if chosen not in setups:
+        setups[chosen] = measure_setup(chosen)
+        params = Parameters.from_dict(model_parameters(measured, setups, below_shift, corner))
     model_below, model_above = band_edges(params, chosen)
     error = max(abs(model_below - below), abs(model_above - above))
     progress("code %d: model %.3f and %.3f mV, transistors %.3f and %.3f mV" % (
         chosen, model_below * 1e3, model_above * 1e3, below * 1e3, above * 1e3))
 
     # trim, linearity and spectrum of the model
-    values = model_parameters(measured, leads, below_shift, corner)
+    values = model_parameters(measured, setups, below_shift, corner)
     (conditions.folder / "parameters.json").write_text(json.dumps(values, indent=1))
     result = evaluate(Parameters.from_dict(values), report=progress)
     dnl, _ = result.linearity.largest_dnl()
     inl, _ = result.linearity.largest_inl()
-    record = {"measured": measured, "leads": leads, "lead_below_shift": below_shift, "transistor_bands": {c: list(b) for c, b in bands.items()},
+    record = {"measured": measured, "setups": setups, "setup_below_shift": below_shift, "transistor_bands": {c: list(b) for c, b in bands.items()},
               "transistor_code": chosen, "rates": list(result.trim.rates), "model_code": result.trim.code,
               "codes": [int(c) for c in result.codes], "cycles": result.cycles,
               "levels": list(result.linearity.levels), "dnl": list(result.linearity.dnl),
@@ -442,8 +442,8 @@ def main():
     print(f"transistor_boundary_mv = {above * 1e3:.4f}")
     print(f"noise_mv = {measured['noise']['rms_v'] * 1e3:.4f}")
     print("noise_mv is an estimate from .noise, not a transient figure")
-    print(f"lead_ps = {leads[chosen] * 1e12:.2f}")
-    print(f"lead_below_ps = {(leads[chosen] + below_shift) * 1e12:.2f}")
+    print(f"setup_ps = {setups[chosen] * 1e12:.2f}")
+    print(f"setup_below_ps = {(setups[chosen] + below_shift) * 1e12:.2f}")
     print(f"tau_ps = {measured['comparator']['fits']['0.90'][0] * 1e12:.2f}")
     progress("done in %.0f s" % (time.time() - began))
 

@@ -16,7 +16,7 @@ from scipy.optimize import minimize_scalar
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import detector_lead, split_clock  # noqa: E402
+from benches.model import detector_setup, split_clock  # noqa: E402
 from measure import boundary as bd  # noqa: E402
 
 CLOCK_RATE = 1 / bd.PERIOD
@@ -305,16 +305,16 @@ def main():
     if not 0 <= code <= 31:
         raise bd.MeasureError(f"code {code} is outside 0 to 31")
 
-    # trip point and the detector's lead at the trim code
+    # trip point and the detector's setup time at the trim code
     progress("bisecting the trip point at code 31")
     trip, _ = bd.find_trip(conditions, code=31, span=32e-3, points=7)
 
-    # The input sits at the upper band edge, as for the detector lead, so the
+    # The input sits at the upper band edge, as for the detector setup time, so the
     # p side's latch (qp, dp) is the one measured.
     vdiff = trip + bd.TARGET_MV * 1e-3
-    progress("trip point %.3f mV, measuring the detector lead at code %d" % (trip * 1e3, code))
-    lead, bracket = detector_lead(conditions, trip, code)
-    progress("lead %.1f ps (bracket %.1f ps)" % (lead * 1e12, bracket * 1e12))
+    progress("trip point %.3f mV, measuring the detector setup time at code %d" % (trip * 1e3, code))
+    setup, bracket = detector_setup(conditions, trip, code)
+    progress("setup %.1f ps (bracket %.1f ps)" % (setup * 1e12, bracket * 1e12))
 
     # comparisons with the comparator's clock on its own buffer
     split = bd.Conditions(conditions.header, str(split_clock(conditions.netlist, conditions.folder)),
@@ -330,7 +330,7 @@ def main():
 
     # find the capture threshold from the margin at zero shift
     reference = run(0.0)
-    threshold, results = find_threshold(run, reference.margin - lead)
+    threshold, results = find_threshold(run, reference.margin - setup)
     progress("threshold at a shift of %.6f ps" % (threshold * 1e12))
 
     # sweep both sides of it
@@ -350,7 +350,7 @@ def main():
     print(f"resolve_ns = {resolve * 1e9:.3f}")
     print(f"aperture_ps = {fit.aperture() * 1e12:.4g}")
     print(f"mtbf_years = {years:.4g}")
-    print(f"lead_ps = {lead * 1e12:.2f}")
+    print(f"setup_ps = {setup * 1e12:.2f}")
     print(f"fit_points = {fit.points}")
     print(f"fit_rms_ps = {fit.rms * 1e12:.1f}")
     progress("done in %.0f s" % (time.time() - began))

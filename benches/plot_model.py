@@ -64,11 +64,11 @@ def load_parameters(folder):
         values = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise PlotError(f"{path} cannot be read: {error}") from None
-    # one lead stands for every code, as the model takes it
-    for name in ("lead_s", "lead_below_s"):
+    # one setup time stands for every code, as the model takes it
+    for name in ("setup_s", "setup_below_s"):
         if isinstance(values.get(name), (int, float)):
             values[name] = [values[name]] * 32
-    lists = {"comparator_common_v": None, "tau_s": None, "td_s": None, "deadline_s": 32, "lead_s": 32}
+    lists = {"comparator_common_v": None, "tau_s": None, "td_s": None, "deadline_s": 32, "setup_s": 32}
     for name, size in lists.items():
         value = values.get(name)
         if not isinstance(value, list) or not value or (size and len(value) != size) \
@@ -150,24 +150,24 @@ def plot_decision_time(folders, output):
         if rows.shape[0] < 4:
             raise PlotError(f"{folder}/decision_times.csv has too few points at {TIMING_COMMON:.2f} V")
 
-        # fit, deadline less lead on each side, and the band they leave
+        # fit, deadline less setup time on each side, and the band they leave
         code = int(result["model_code"])
         voff = params["offset_v"]
         tau, td, skew = comparator_at(params, TIMING_COMMON)
         deadline = params["deadline_s"][code]
-        lead_above = params["lead_s"][code]
-        lead_below = (params.get("lead_below_s") or params["lead_s"])[code]
-        below = float(half_width(deadline, lead_below, tau, td + skew / 2))
-        above = float(half_width(deadline, lead_above, tau, td - skew / 2))
+        setup_above = params["setup_s"][code]
+        setup_below = (params.get("setup_below_s") or params["setup_s"])[code]
+        below = float(half_width(deadline, setup_below, tau, td + skew / 2))
+        above = float(half_width(deadline, setup_above, tau, td - skew / 2))
         span = max(12e-3, 1.2 * float(np.max(np.abs(rows[:, 1] - voff))))
         for sign, side_td in ((-1, td + skew / 2), (1, td - skew / 2)):
             v = voff + sign * np.geomspace(0.05e-3, span, 200)
             axes.plot(v * 1e3, decision_time(v, tau, voff, side_td) * 1e9, color=COLOURS[corner], lw=1)
         axes.plot(rows[:, 1] * 1e3, rows[:, 2] * 1e9, "o", ms=3, color="k", label="measured")
-        for sign, lead in ((-1, lead_below), (1, lead_above)):
+        for sign, setup in ((-1, setup_below), (1, setup_above)):
             ends = sorted([voff * 1e3, (voff + sign * span) * 1e3])
-            axes.plot(ends, [(deadline - lead) * 1e9] * 2, color="0.3", ls="--", lw=0.8,
-                      label=f"deadline - lead, code {code}" if sign > 0 else None)
+            axes.plot(ends, [(deadline - setup) * 1e9] * 2, color="0.3", ls="--", lw=0.8,
+                      label=f"deadline - setup, code {code}" if sign > 0 else None)
         axes.axvspan((voff - below) * 1e3, (voff + above) * 1e3, color=COLOURS[corner], alpha=0.15,
                      label=f"band {below * 1e3:.2f} / {above * 1e3:.2f} mV")
         axes.set_xlim((voff - span) * 1e3, (voff + span) * 1e3)

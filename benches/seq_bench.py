@@ -2,7 +2,6 @@
 """Sequencer RTL against its reference model"""
 
 import argparse
-import os
 import random
 import sys
 import time
@@ -221,15 +220,12 @@ def simulate(out, stimulus):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
+    seq_trace.add_run_folder(parser)
     parser.add_argument("--frames", type=int, default=RANDOM_FRAMES)
     args = parser.parse_args()
-    if not args.out:
-        print("seq_bench: no run folder, set SIGNOFF_DIR or --out", file=sys.stderr)
+    out = seq_trace.run_folder(args.out, "seq_bench")
+    if out is None:
         return 1
-    out = Path(args.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
 
     stimulus = build(random_frames=args.frames)

@@ -2,7 +2,6 @@
 """Sequencer outputs after power-up with en low, in Icarus"""
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -68,14 +67,11 @@ def simulate(out, clocks):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
+    seq_trace.add_run_folder(parser)
     args = parser.parse_args()
-    if not args.out:
-        print("seq_reset: no run folder, set SIGNOFF_DIR or --out", file=sys.stderr)
+    out = seq_trace.run_folder(args.out, "seq_reset")
+    if out is None:
         return 1
-    out = Path(args.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
 
     clocks = stimulus()

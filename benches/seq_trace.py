@@ -1,5 +1,6 @@
 """Sequencer testbench files"""
 
+import os
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -126,3 +127,19 @@ def run(command, log):
     if result.returncode != 0:
         tail = Path(log).read_text().splitlines()[-15:]
         raise TraceError(f"{Path(command[0]).name} exited with {result.returncode}:\n" + "\n".join(tail))
+
+
+def add_run_folder(parser):
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+
+
+def run_folder(out, name):
+    """Make the run folder, or say that none was given and return None."""
+    if not out:
+        print(f"{name}: no run folder, set SIGNOFF_DIR or --out", file=sys.stderr)
+        return None
+    folder = Path(out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+

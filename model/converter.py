@@ -75,8 +75,8 @@ def decide(params, array, held, code, rng=None):
     top = np.array(held, dtype=float)
     count = top.shape[1]
     bottom = dac.track_state(params, count)
-    limit_above = params.deadline_s[code] - params.lead(code)
-    limit_below = params.deadline_s[code] - params.lead(code, above=False)
+    limit_above = params.deadline_s[code] - params.setup(code)
+    limit_below = params.deadline_s[code] - params.setup(code, above=False)
     bits = np.zeros((count, STEPS), dtype=int)
     lsb = np.zeros(count, dtype=int)
     active = np.ones(count, dtype=bool)

@@ -46,11 +46,11 @@ class Parameters:
     offset_v: float
     noise_rms_v: float
     deadline_s: tuple
-    lead_s: tuple
+    setup_s: tuple
 
     # optional
     skew_s: tuple = ()
-    lead_below_s: tuple = ()
+    setup_below_s: tuple = ()
     group_units_p: tuple = NOMINAL_UNITS
     group_units_n: tuple = NOMINAL_UNITS
     sample_rate_hz: float = 10e6
@@ -62,11 +62,11 @@ class Parameters:
     sine_phase_rad: float = 0.0
     source: str = ""
 
-    def lead(self, code, above=True):
-        """Lead at code for decisions above voff, or below it."""
-        if above or not self.lead_below_s:
-            return self.lead_s[code]
-        return self.lead_below_s[code]
+    def setup(self, code, above=True):
+        """Setup at code for decisions above voff, or below it."""
+        if above or not self.setup_below_s:
+            return self.setup_s[code]
+        return self.setup_below_s[code]
 
     @classmethod
     def from_dict(cls, values):
@@ -122,10 +122,10 @@ class Parameters:
 
         if len(self.deadline_s) != TRIM_CODES:
             raise ModelError(f"deadline_s needs {TRIM_CODES} values, one per trim code")
-        if len(self.lead_s) != TRIM_CODES:
-            raise ModelError(f"lead_s needs one value or {TRIM_CODES}, one per trim code")
-        if self.lead_below_s and len(self.lead_below_s) != TRIM_CODES:
-            raise ModelError(f"lead_below_s needs {TRIM_CODES} values, one per trim code")
+        if len(self.setup_s) != TRIM_CODES:
+            raise ModelError(f"setup_s needs one value or {TRIM_CODES}, one per trim code")
+        if self.setup_below_s and len(self.setup_below_s) != TRIM_CODES:
+            raise ModelError(f"setup_below_s needs {TRIM_CODES} values, one per trim code")
         if self.skew_s and len(self.skew_s) != len(self.comparator_common_v):
             raise ModelError("skew_s needs one value per point of comparator_common_v")
         for name in ("group_units_p", "group_units_n"):
@@ -164,7 +164,7 @@ def _convert(name, value):
         if not isinstance(value, list):
             raise ModelError(f"{name} must be a list of unit counts")
         return tuple(_whole(name, item) for item in value)
-    if name == "lead_s" and not isinstance(value, list):
+    if name == "setup_s" and not isinstance(value, list):
         return (_number(name, value),) * TRIM_CODES
     if kind is tuple:
         if not isinstance(value, list):

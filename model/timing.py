@@ -22,9 +22,9 @@ def side_td(v, voff, td, skew):
     return td - np.sign(np.asarray(v, dtype=float) - voff) * skew / 2
 
 
-def half_width(deadline, lead, tau, td):
-    """Half-width of the middle band about voff, exp((td - deadline + lead) / tau)."""
-    return np.exp((td - np.asarray(deadline, dtype=float) + lead) / tau)
+def half_width(deadline, setup, tau, td):
+    """Half-width of the middle band about voff, exp((td - deadline + setup) / tau)."""
+    return np.exp((td - np.asarray(deadline, dtype=float) + setup) / tau)
 
 
 def fit_decision_time(vdiff, decision):

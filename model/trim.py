@@ -56,8 +56,8 @@ def band_edges(params, code):
     common = params.common_v + float(pedestal(params, np.zeros(1)).mean())
     tau, td = converter.comparator(params, common)
     skew = float(converter.skew(params, common))
-    below = half_width(params.deadline_s[code], params.lead(code, above=False), tau, td + skew / 2)
-    above = half_width(params.deadline_s[code], params.lead(code), tau, td - skew / 2)
+    below = half_width(params.deadline_s[code], params.setup(code, above=False), tau, td + skew / 2)
+    above = half_width(params.deadline_s[code], params.setup(code), tau, td - skew / 2)
     return float(below), float(above)
 
 

@@ -35,7 +35,7 @@ def levels_of(params, code=CODE):
 
 def test_ideal_set_gives_the_ideal_code():
     params = ideal()
-    assert half_width(params.deadline_s[CODE], params.lead_s, params.tau_s[0], params.td_s[0]) == \
+    assert half_width(params.deadline_s[CODE], params.setup_s, params.tau_s[0], params.td_s[0]) == \
         pytest.approx(LSB8 / 2, rel=1e-12)
     rng = np.random.default_rng(11)
     edges = (np.arange(-127, 128) - 0.5) * LSB8

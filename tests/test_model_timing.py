@@ -53,21 +53,21 @@ def test_fit_needs_points_on_both_sides():
 
 def test_decision_time_and_half_width_agree():
     print("checking T(v) at the band's edge")
-    tau, voff, td, deadline, lead = 40e-12, -3e-3, 300e-12, 614e-12, 100e-12
-    b = half_width(deadline, lead, tau, td)
+    tau, voff, td, deadline, setup = 40e-12, -3e-3, 300e-12, 614e-12, 100e-12
+    b = half_width(deadline, setup, tau, td)
     assert b == pytest.approx(np.exp((300 - 614 + 100) / 40) * 1.0)
-    assert decision_time(voff + b, tau, voff, td) == pytest.approx(deadline - lead, abs=1e-18)
-    assert decision_time(voff - b, tau, voff, td) == pytest.approx(deadline - lead, abs=1e-18)
-    assert decision_time(voff + 2 * b, tau, voff, td) < deadline - lead
+    assert decision_time(voff + b, tau, voff, td) == pytest.approx(deadline - setup, abs=1e-18)
+    assert decision_time(voff - b, tau, voff, td) == pytest.approx(deadline - setup, abs=1e-18)
+    assert decision_time(voff + 2 * b, tau, voff, td) < deadline - setup
     assert decision_time(voff, tau, voff, td) == np.inf
 
 
 def test_half_width_of_the_ideal_trim():
     print("checking the ideal band")
-    tau, td, lead = 40e-12, 300e-12, 100e-12
-    deadline = td + lead - tau * np.log(4.6875e-3)
-    assert half_width(deadline, lead, tau, td) == pytest.approx(4.6875e-3, rel=1e-12)
-    assert half_width(deadline + tau, lead, tau, td) == pytest.approx(4.6875e-3 / np.e, rel=1e-12)
+    tau, td, setup = 40e-12, 300e-12, 100e-12
+    deadline = td + setup - tau * np.log(4.6875e-3)
+    assert half_width(deadline, setup, tau, td) == pytest.approx(4.6875e-3, rel=1e-12)
+    assert half_width(deadline + tau, setup, tau, td) == pytest.approx(4.6875e-3 / np.e, rel=1e-12)
 
 
 def test_read_decision_times():

@@ -50,8 +50,8 @@ def test_pick_code_from_a_band_curve(name):
 @pytest.mark.parametrize("name", CURVES)
 def test_trim_on_the_model_finds_the_known_code(name):
     widths = band_curve(*CURVES[name])
-    tau, td, lead = IDEAL["tau_s"][0], IDEAL["td_s"][0], IDEAL["lead_s"]
-    deadlines = [td + lead - tau * math.log(width) for width in widths]
+    tau, td, setup = IDEAL["tau_s"][0], IDEAL["td_s"][0], IDEAL["setup_s"]
+    deadlines = [td + setup - tau * math.log(width) for width in widths]
     params = Parameters.from_dict({**IDEAL, "deadline_s": deadlines, "trim_inputs": 8192})
     print(f"trimming the ideal set with a synthetic band curve, {name}")
     result = run_trim(params)
@@ -90,7 +90,7 @@ def test_half_width_follows_the_common_mode_pedestal():
 
 
 def test_band_edges_follow_the_slower_side():
-    print("widening the band below voff by a skew of 20 ps and by 10 ps more lead")
+    print("widening the band below voff by a skew of 20 ps and by 10 ps more setup")
     tau = IDEAL["tau_s"][0]
     plain_below, plain_above = band_edges(Parameters.from_dict(IDEAL), 14)
     assert plain_below == pytest.approx(plain_above)
@@ -100,8 +100,8 @@ def test_band_edges_follow_the_slower_side():
     assert below == pytest.approx(plain_below * math.exp(10e-12 / tau))
     assert above == pytest.approx(plain_above * math.exp(-10e-12 / tau))
 
-    lead = IDEAL["lead_s"] if isinstance(IDEAL["lead_s"], list) else [IDEAL["lead_s"]] * 32
-    slower = dict(IDEAL, lead_below_s=[value + 10e-12 for value in lead])
+    setup = IDEAL["setup_s"] if isinstance(IDEAL["setup_s"], list) else [IDEAL["setup_s"]] * 32
+    slower = dict(IDEAL, setup_below_s=[value + 10e-12 for value in setup])
     below, above = band_edges(Parameters.from_dict(slower), 14)
     assert below == pytest.approx(plain_below * math.exp(10e-12 / tau))
     assert above == pytest.approx(plain_above)

@@ -183,7 +183,7 @@ Two commands cover normal use:
 | adc_idle | deck and post on the whole converter | error of the conversions that follow 20 us with en low, after the offset is removed |
 | adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
 | adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
-| model | command on the core, the sampler and the DAC, then the Python model | the model's SNDR, DNL, INL, trim code and boundary, the transistors' trim code and boundary from the model's code, their difference, the detector's lead and the noise estimate |
+| model | command on the core, the sampler and the DAC, then the Python model | the model's SNDR, DNL, INL, trim code and boundary, the transistors' trim code and boundary from the model's code, their difference, the detector's setup time and the noise estimate |
 | mtbf | command on the core, run by `make mtbf` only | the decision latch's time constant, the time from dl to the sampling edge, and the MTBF |
 | seq_bench | command on the sequencer RTL in Verilator | output samples, after every clock edge, that differ from the clock-level model in `measure/seqref.py` |
 | seq_reset | command on the sequencer RTL in Icarus | output pins still unknown after power-up with en held low as the pin table asks |
@@ -194,7 +194,7 @@ Two commands cover normal use:
 equations: the sampler's tracking through Ron(v) with its pedestal, the DAC's
 charge steps with every unit drawn from the kit's MIM mismatch, and seven
 tri-level decisions against T(v) = -tau ln|v - voff| + td and the deadline
-less the detector's lead. The bench `model` measures each of these at the
+less the detector's setup time. The bench `model` measures each of these at the
 corner on the extracted core and the schematic sampler and DAC, runs the trim
 procedure (the code whose flag rate under uniform input is closest to 50 %),
 and reports DNL, INL and the SNDR of 4096 coherent conversions near Nyquist.

@@ -200,7 +200,7 @@ with its parameters measured in the same run.
 The model's spectrum at tt is `doc/model_spectrum.png` and the transistors'
 is `doc/spectrum.png`. `doc/dnl_inl.png` shows the model's DNL and INL at each
 corner, and `doc/decision_time.png` the comparator's decision time, its fit,
-the deadline less the detector's lead and the band that they leave.
+the deadline less the detector's setup time and the band that they leave.
 
 ## Decision latch MTBF
 

@@ -286,7 +286,7 @@ before it runs the DRC.
 
 ## Model
 
-**Detector lead from a forced dl edge.** The first lead measurement cut the
+**Detector setup time from a forced dl edge.** The first setup measurement cut the
 delay line from dl and drove dl, or the gate of its output stage, from a
 linear ramp with the 20 to 80 % time of the real edge. It gave 64 to 70 ps at
 tt, where the decided and timed-out cycles of the transistors' band runs sit
@@ -295,13 +295,13 @@ keeps the delay line's own dl edge and moves the comparator's clock instead,
 on a clock buffer of its own, which gave 57 ps.
 
 **One td for both sides.** The drawn comparator decides 19 to 62 ps faster
-above its trip point than below it, and the detector's two halves need leads
+above its trip point than below it, and the detector's two halves need setup times
 that differ by 4 to 10 ps. A symmetric fit put the model's lower band edge
 0.6 to 0.8 mV above the transistors'. The fit now carries a skew of td between
-the sides, and the lead is measured on both sides, which brought
+the sides, and the setup time is measured on both sides, which brought
 model_agreement to 0.33 to 0.48 mV.
 
-**Lead search at ss_cold.** The search narrowed its shifts of the comparator
+**Setup search at ss_cold.** The search narrowed its shifts of the comparator
 clock to the bracket of the last pass, but a decision's time moves by a few ps
 with the cycles before it, so a whole pass fell on one side and the search
 stopped. The passes now aim at margins between the last miss and the first

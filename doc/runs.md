@@ -145,7 +145,7 @@ SNDR over 4096 conversions is judged at every corner by the row sndr.
 
 The model bench's own figures at tt with the default and half the largest time
 step (`signoff sim signoff/ambit.toml model --corner tt` with and without `--at
-tran_step=100e-12`, commit fe55342, before the lower side got its own lead):
+tran_step=100e-12`, commit fe55342, before the lower side got its own setup time):
 
 | Figure | 200 ps | 100 ps |
 |---|---|---|
@@ -153,7 +153,7 @@ tran_step=100e-12`, commit fe55342, before the lower side got its own lead):
 | code (model) and transistors' code | 14, 14 | 14, 14 |
 | Transistors' boundary below and above (mV) | 4.556, 3.886 | 4.532, 3.865 |
 | boundary_error_mv | 0.620 | 0.616 |
-| Detector lead at code 14 (ps) | 57.21 | 56.59 |
+| Detector setup time at code 14 (ps) | 57.21 | 56.59 |
 | tau (ps) | 97.77 | 97.78 |
 
 `make halfstep` repeats this pair.
@@ -209,7 +209,7 @@ extracted core.
 
 | Figure | ss_cold | tt |
 |---|---|---|
-| Trim code and detector lead (ps) | 19, 137.7 | 14, 57.2 |
+| Trim code and detector setup time (ps) | 19, 137.7 | 14, 57.2 |
 | Latch time constant tau_latch (ps) | 1649 | 390 |
 | dl to the sampling edge, resolve_ns (ns) | 3.294 | 3.954 |
 | Aperture T0 (ps) | 73.7 | 208.5 |

@@ -8,20 +8,20 @@ C_g dV_g / C_side as the sequencer switches the DAC's six groups, with every
 unit of both sides drawn on its own. Each of the seven comparisons adds the
 comparator's input-referred noise to the residue and times out when
 
-    T(v) = -tau ln|v - voff| + td -+ skew / 2  >  deadline[code] - lead[code]
+    T(v) = -tau ln|v - voff| + td -+ skew / 2  >  deadline[code] - setup[code]
 
 (with the upper signs above voff)
 
 with tau, td and skew taken at the comparison's common mode. The drawn
 comparator decides faster above voff than below it, by skew at the same tau,
-so td - skew / 2 holds above voff and td + skew / 2 below. The lead is how far
+so td - skew / 2 holds above voff and td + skew / 2 below. The setup time is how far
 ahead of the deadline the detector needs the decision, and it changes with the
 fine trim bits because they shape dl's edge, and between the detector's two
 halves, so each side has its own. A timeout ends the frame as the
 sequencer does (that bit 0, every later bit 1, LSB 1), so the middle band has
 the half-widths
 
-    b = exp((td +- skew / 2 - deadline[code] + lead[code]) / tau)
+    b = exp((td +- skew / 2 - deadline[code] + setup[code]) / tau)
 
 (the upper sign below voff)
 
@@ -82,8 +82,8 @@ The file is one JSON object in SI units. Unknown names are an error.
 | `offset_v` | V | Trip point voff, input-referred |
 | `noise_rms_v` | V | Input-referred comparator noise, rms, an estimate |
 | `deadline_s` | s | Deadline after the comparator clock, 32 values, one per trim code |
-| `lead_s` | s | How far ahead of the deadline a decision above voff must come to be read as decided, one value for every code or 32 values |
-| `lead_below_s` | s | The same for decisions below voff, 32 values; empty to take `lead_s` |
+| `setup_s` | s | How far ahead of the deadline a decision above voff must come to be read as decided, one value for every code or 32 values |
+| `setup_below_s` | s | The same for decisions below voff, 32 values; empty to take `setup_s` |
 | `group_units` | count | Units in groups 1 to 6 of both sides, by default 32, 16, 8, 4, 2, 1 |
 | `group_units_p`, `group_units_n` | count | Units per group of one side, in place of `group_units` |
 | `sample_rate_hz` | Hz | Conversion rate, by default 10e6 |
@@ -117,13 +117,13 @@ the cdac netlist, and the mismatch coefficient from the kit's models. The
 sampler bench gives the unit, Cp, Ron(v) and the pedestal tables. The drawn
 core gives the trip point, the decision times at code 31 at 0.89, 0.90 and
 0.91 V common mode (fitted with a skew), the steady deadline of every code
-(the third cycle of each), and the noise estimate. The detector's lead is
+(the third cycle of each), and the noise estimate. The detector's setup time is
 measured on the drawn core with the comparator's clock gates on a buffer of
 their own, moved in each cycle, so the decision slides past the delay line's
 own dl edge with the input at the target band edge. It is measured at code 16 and then at the
 code that the model trims to and its neighbours, and each other code takes the
-lead of the nearest measured code. The lead below the trip point is measured
-at the model's code, and its difference from the lead above is applied at
+setup time of the nearest measured code. The setup time below the trip point is measured
+at the model's code, and its difference from the setup time above is applied at
 every code. The bench then runs the transistors'
 trim from the model's code and compares the model's half-widths at the
 transistors' code with theirs.
