@@ -307,6 +307,10 @@ with the cycles before it, so a whole pass fell on one side and the search
 stopped. The passes now aim at margins between the last miss and the first
 capture, with 3 ps of guard.
 
+**Figure names read as errors.** The model runs the sampler bench's deck, whose
+printed figure gain_error_lsb made the deck runner report an ngspice error. The
+runner now skips lines of the form `name = number` when it looks for errors.
+
 ## Sequencer timing
 
 **Setup at the slow Liberty corner.** The routed sequencer misses setup by
