@@ -284,7 +284,7 @@ The table gives the script that writes each plot and the run that it read.
 
 | Plot | Script | Run |
 |---|---|---|
-| `doc/dnl_inl.png`, `doc/decision_time.png`, `doc/trim_codes.png`, `doc/model_spectrum.png` | `benches/plot_model.py` (`make plots` after `make test`) | model bench, commit a502d56 |
+| `doc/dnl_inl.png`, `doc/decision_time.png`, `doc/trim_codes.png`, `doc/model_spectrum.png` | `benches/plot_model.py` (`make plots` after `make test`) | model bench, `signoff sim signoff/ambit.toml model --corner tt,ss_cold,ff_hot` on commit 4ca5669, whose figures equal the CI run |
 | `doc/latch_settle.png` | `benches/plot_latch.py` (`make mtbf`) | mtbf bench at ss_cold, commit d4a0fae |
 | `doc/spectrum.png` | `benches/plot_spectrum.py` (`make`) | adc_sine at tt |
 | `doc/core_layout.png` | `layout/plot_core.py` | `build/layout/core.gds` |
