@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import adc  # noqa: E402
+from measure import adc, budget  # noqa: E402
 from measure.spectrum import SpectrumError, sndr_db  # noqa: E402
 import adc_plan  # noqa: E402
 
@@ -55,18 +55,27 @@ def dc_figures(table, vdd):
     print(f"offset {offset * 1e3:.3f} mV, middle band half-width {half_width * 1e3:.3f} mV")
     hold = adc.decision_hold(table, vdd)
     print(f"decisions held {hold * 1e9:.3f} ns after the falling clk edge at least")
+    need = budget.get(budget.read(), "budget_need")
+    settle = adc.decision_settle(table, vdd)
+    print(f"decisions settled {settle * 1e9:.3f} ns after the rising clk edge at the latest, "
+          f"needed {need * 1e9:.3f} ns after it")
 
     # Errors after the offset is removed
     dc_errors = adc.code_errors(first + dc, offset)
     centre_errors = adc.code_errors(centres, offset)
     for conv, error in zip(first + dc + centres, dc_errors + centre_errors):
         print(f"  input {conv.vdiff * 1e3:10.4f} mV  code {conv.code:3d}  error {error:+d}")
-    undecided, edges = adc.count_undecided(table, vdd)
-    print(f"{edges} sampling edges in comparison cycles")
+    control = adc.control_delay(table, vdd)
+    print(f"trk falls {control * 1e9:.3f} ns after the falling clk edge")
+    undecided, edges = adc.count_undecided(table, vdd, need)
+    print(f"{edges} comparison cycles sampled {need * 1e9:.3f} ns after the rising edge")
 
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"middle_half_width_mv = {half_width * 1e3:.4f}")
     print(f"decision_hold_ns = {hold * 1e9:.4f}")
+    print(f"decision_settle_ns = {settle * 1e9:.4f}")
+    print(f"decision_slack_ns = {(need - settle) * 1e9:.4f}")
+    print(f"control_ns = {control * 1e9:.4f}")
     print(f"code_error = {adc.worst_magnitude(dc_errors)}")
     print(f"first_error = {abs(dc_errors[0])}")
     print(f"band_errors = {sum(1 for e in centre_errors if e != 0)}")
@@ -160,7 +169,7 @@ def main():
             sine_figures(table, vdd, args.count)
         else:
             mode_figures(table, vdd)
-    except (adc.WaveformError, SpectrumError, ValueError) as error:
+    except (adc.WaveformError, budget.BudgetError, SpectrumError, ValueError) as error:
         print(f"adc_post failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Decision latch MTBF"""
+"""Decision path MTBF"""
 
 import argparse
 import csv
@@ -16,20 +16,26 @@ from scipy.optimize import minimize_scalar
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import detector_setup, split_clock  # noqa: E402
+from benches.model import comparator_noise, split_clock  # noqa: E402
 from measure import boundary as bd  # noqa: E402
+from measure import budget  # noqa: E402
 
-CLOCK_RATE = 1 / bd.PERIOD
-COMPARISON_RATE = 7 * 10e6
+CODE = 29
+CONVERSION_RATE = 10e6
 YEAR = 365.25 * 24 * 3600
+LSB8 = 2.4 / 256
+THRESHOLDS = [2 * LSB8 * (m - 63) for m in range(127)]
+SINE_PEAK = 1.08
 WARMUP = 2
-HOLD_CYCLES = 3
+HOLD_CYCLES = 1
 SETTLED = (0.1, 0.9)
-SEARCH_WINDOW = 100e-12
+SETUP_GUESS = 150e-12
+SEARCH_WINDOW = 300e-12
 SEARCH_FLOOR = 2e-15
-DELTAS = [2e-15, 20e-15, 0.2e-12, 0.5e-12, 1e-12, 1.5e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12, 7e-12, 8.5e-12, 10e-12,
-          12e-12, 14e-12, 20e-12, 40e-12]
-FIT_WINDOW = (0.5, 1.0)
+DELTAS = [2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12]
+FIT_REACH = 2e-12
+INTERLEAVE = 50e-15
+TIMING_OFFSETS = [-24e-3, -10e-3, -5e-3, -2.5e-3, -1.2e-3, -0.6e-3, 0.6e-3, 1.2e-3, 2.5e-3, 5e-3, 10e-3, 24e-3]
 WIRE_LOAD = "10f"
 TOLERANCE = "reltol=1e-5 trtol=1"
 TRIM_PINS = ROOT / "benches/trim_pins.inc"
@@ -46,12 +52,13 @@ class Comparison:
     margin: float
     settle: float
     side: str
-    resolve: float = math.nan
+    deadline: float = math.nan
 
 
 @dataclass
 class LatchFit:
     tau: float
+    shift0: float
     margin0: float
     c_captured: float
     c_missed: float
@@ -59,7 +66,7 @@ class LatchFit:
     rms: float
 
     def aperture(self):
-        """T0 for margins in s: exp(c / tau) summed over both sides."""
+        """T0 in s: exp(c / tau) summed over both sides."""
         return math.exp(self.c_captured / self.tau) + math.exp(self.c_missed / self.tau)
 
 
@@ -132,9 +139,9 @@ def clock_points(vdd, shifts):
 def shifted_comparison(split, name, vdiff, code, shift, gate_cell):
     """Warm-up cycles, then one comparison whose comparator clock is moved by shift.
 
-    clkc comes through the top's clock gate and buffer, and dp, dn and md
-    carry the top's wire loads, so dl and the sampling edge keep the
-    converter's spacing.
+    clkc comes from the clk pin through the top's clock gate and buffer, and
+    dp, dn and md carry the top's wire loads, so dl keeps the converter's
+    timing from the pin.
     """
     vdd = split.vdd
     total = WARMUP + 1 + HOLD_CYCLES
@@ -142,7 +149,7 @@ def shifted_comparison(split, name, vdiff, code, shift, gate_cell):
 
     # Stop both clocks after the shifted comparison so that a latch left near
     # metastability settles before the next clear pulse. Every swept point
-    # then gives a settle time, even those far past the sampling edge.
+    # then gives a settle time.
     plain = clock_points(vdd, [0.0] * (WARMUP + 1))
     moved = clock_points(vdd, [0.0] * WARMUP + [shift])
     lines, edits = [], 0
@@ -167,17 +174,17 @@ def shifted_comparison(split, name, vdiff, code, shift, gate_cell):
     deck.write_text("\n".join(lines) + "\n")
     bd.run_deck(deck)
 
-    # settle after dl, and dl to the sampling edge
+    # settle after dl, and dl after the clk pin's edge
     waves = bd.read_wrdata(wave, bd.WAVE_NAMES)
     cycle = bd.analyse_cycles(waves, WARMUP + 1, vdd)[-1]
     if not (math.isfinite(cycle.deadline) and math.isfinite(cycle.decision_time)):
         raise bd.MeasureError(f"{name}: no decision or no deadline in the shifted cycle")
     deadline = cycle.clock_time + cycle.deadline
-    sampling = WARMUP * bd.PERIOD + bd.CLOCK_DELAY + bd.EDGE + bd.HIGH_TIME + bd.EDGE / 2
+    pin = WARMUP * bd.PERIOD + bd.CLOCK_DELAY + bd.EDGE / 2
     stop = total * bd.PERIOD - bd.EDGE
     return Comparison(shift, cycle.deadline - cycle.decision_time,
                       settle_time(waves["time"], waves, deadline, stop, vdd),
-                      final_side(waves, stop, vdd), sampling - deadline)
+                      final_side(waves, stop, vdd), deadline - pin)
 
 
 def find_threshold(run, guess):
@@ -232,127 +239,182 @@ def read_settles(path):
     return comparisons
 
 
-# fit and MTBF
+# latch fit
 
-# The MTBF is a transient figure of the extracted core. The fit takes only
-# the points that settle between half the resolve time and the resolve time,
-# so tau is the latch's just before the sampling edge, and clkc's falling edge,
-# which kicks a latch still undecided after it, plays no part. T0 is the
-# aperture that the fit gives, exp(c / tau) summed over the captured and the
-# missed side, so that T0 exp(-t / tau) is the span of margins still unsettled
-# t after dl. The MTBF takes the decisions' arrival as spread evenly over the
-# clock period.
+# The fit takes the points within FIT_REACH of the capture threshold, where
+# the latch starts from a small imbalance and its settle time follows the
+# logarithm. Shifts rather than measured margins place the points, because a
+# shift of the comparator's clock moves the decision by exactly that much,
+# while a margin read off the waveform carries its interpolation error. Within
+# some tens of fs of the threshold the simulator's tolerances decide the side,
+# so captures and misses may interleave there, and those points are left out.
 
-def fit_latch(comparisons, resolve, window=FIT_WINDOW):
-    """Fit settle = -tau ln|margin - margin0| + c, c apart for each side, to the points settling in window.
+def fit_latch(comparisons, threshold, reach=FIT_REACH):
+    """Fit settle = -tau ln|shift - shift0| + c, c apart for each side, to the points near threshold.
 
-    window gives the shortest and longest settle time taken, as shares of the
-    resolve time. For a given margin0 the law is linear in tau and the two c,
-    so margin0 is searched between the nearest captured and missed points and
-    the rest is solved by least squares. Margins and times are in ps inside.
+    For a given shift0 the law is linear in tau and the two c, so shift0 is
+    searched between the last captured and the first missed shift and the
+    rest is solved by least squares. Times are in ps inside.
     """
-    shortest, longest = window[0] * resolve, window[1] * resolve
     chosen = [c for c in comparisons
-              if c.side in ("c", "m") and math.isfinite(c.settle) and shortest <= c.settle <= longest]
-    captured = np.array([c.margin for c in chosen if c.side == "c"]) * 1e12
-    missed = np.array([c.margin for c in chosen if c.side == "m"]) * 1e12
+              if c.side in ("c", "m") and math.isfinite(c.settle) and abs(c.shift - threshold) <= reach]
+
+    # drop the few fs about the threshold where the simulator's own error lets the sides interleave
+    last_capture = max((c.shift for c in chosen if c.side == "c"), default=-math.inf)
+    first_miss = min((c.shift for c in chosen if c.side == "m"), default=math.inf)
+    if last_capture >= first_miss:
+        if last_capture - first_miss > INTERLEAVE:
+            raise bd.MeasureError("latch fit: captures and misses interleave over %.1f fs" % (
+                (last_capture - first_miss) * 1e15))
+        chosen = [c for c in chosen if not first_miss <= c.shift <= last_capture]
+    captured = np.array([c.shift for c in chosen if c.side == "c"]) * 1e12
+    missed = np.array([c.shift for c in chosen if c.side == "m"]) * 1e12
     if captured.size < 2 or missed.size < 2 or captured.size + missed.size < 5:
-        raise bd.MeasureError(f"latch fit: {captured.size} captured and {missed.size} missed points settle within "
-                              f"{shortest * 1e9:.2f} to {longest * 1e9:.2f} ns, at least 2 and 2 of 5 are needed")
-    if captured.min() <= missed.max():
-        raise bd.MeasureError("latch fit: a capture at a smaller margin than a miss")
-    margins = np.concatenate([captured, missed])
+        raise bd.MeasureError(f"latch fit: {captured.size} captured and {missed.size} missed points within "
+                              f"{reach * 1e12:.2f} ps of the threshold, at least 2 and 2 of 5 are needed")
+    shifts = np.concatenate([captured, missed])
     settles = np.array([c.settle for c in chosen if c.side == "c"] + [c.settle for c in chosen if c.side == "m"]) * 1e12
     sides = np.concatenate([np.ones(captured.size), np.zeros(missed.size)])
 
-    def solve(margin0):
-        design = np.column_stack([-np.log(np.abs(margins - margin0)), sides, 1 - sides])
+    def solve(shift0):
+        design = np.column_stack([-np.log(np.abs(shifts - shift0)), sides, 1 - sides])
         terms, _, _, _ = np.linalg.lstsq(design, settles, rcond=None)
         return terms, design @ terms - settles
 
-    # search margin0 inside the gap between the sides
-    low, high = missed.max(), captured.min()
+    # search shift0 inside the gap between the sides
+    low, high = captured.max(), missed.min()
     gap = high - low
-    found = minimize_scalar(lambda m0: float(np.sum(solve(m0)[1] ** 2)), method="bounded",
+    found = minimize_scalar(lambda s0: float(np.sum(solve(s0)[1] ** 2)), method="bounded",
                             bounds=(low + 1e-6 * gap, high - 1e-6 * gap), options={"xatol": 1e-9 * gap})
     if not found.success:
-        raise bd.MeasureError("latch fit: the search for margin0 failed")
+        raise bd.MeasureError("latch fit: the search for shift0 failed")
     (tau, c_captured, c_missed), residual = solve(found.x)
     if not tau > 0:
-        raise bd.MeasureError(f"latch fit: tau of {tau:.1f} ps is not positive")
+        raise bd.MeasureError(f"latch fit: tau of {tau:.2f} ps is not positive")
 
-    # c for margins in s rather than ps
-    shift = tau * math.log(1e12)
-    return LatchFit(tau * 1e-12, found.x * 1e-12, (c_captured - shift) * 1e-12, (c_missed - shift) * 1e-12,
-                    len(chosen), float(np.sqrt(np.mean(residual ** 2))) * 1e-12)
+    # margin at shift0, from the points' margins, which fall one for one with the shift
+    margin0 = float(np.mean([c.margin + c.shift for c in chosen])) - found.x * 1e-12
+
+    # c for shifts in s rather than ps
+    offset = tau * math.log(1e12)
+    return LatchFit(tau * 1e-12, found.x * 1e-12, margin0, (c_captured - offset) * 1e-12,
+                    (c_missed - offset) * 1e-12, len(chosen), float(np.sqrt(np.mean(residual ** 2))) * 1e-12)
 
 
-def mtbf_seconds(resolve, tau, aperture, clock=CLOCK_RATE, data=COMPARISON_RATE):
-    """exp(resolve / tau) / (T0 f_clk f_data)."""
-    if not (tau > 0 and aperture > 0 and resolve > 0):
-        raise bd.MeasureError("the MTBF needs a positive tau, aperture and resolve time")
-    return math.exp(resolve / tau) / (aperture * clock * data)
+# MTBF
+
+# A comparison fails when its decision lands within T0 exp(-t / tau) of the
+# capture threshold, t being the time from dl to the moment the sequencer's
+# flip-flops need the decision. Decision time follows T(v) = -tau_c ln|v| + td,
+# so an input density p(v) at the band's edge b gives a density of decision
+# times p(b) b / tau_c there. A user can hold a DC input on a band edge, where
+# the comparator's own noise sets p(b) = 1 / (sqrt(2 pi) sigma), one such
+# comparison in every conversion. A full-scale sine crosses all 254 edges.
+
+def edge_density_dc(noise):
+    """Input density at a band edge for a DC input held on it, 1/V."""
+    if not noise > 0:
+        raise bd.MeasureError("the MTBF needs a positive noise estimate")
+    return 1 / (math.sqrt(2 * math.pi) * noise)
+
+
+def edge_density_sine(band, peak=SINE_PEAK, thresholds=THRESHOLDS):
+    """Input density of a sine of the given peak summed over every band edge, 1/V per conversion."""
+    if not (peak > 0 and band > 0):
+        raise bd.MeasureError("the sine density needs a positive peak and band")
+    edges = np.array([t + side * band for t in thresholds for side in (-1, 1)])
+    inside = edges[np.abs(edges) < peak]
+    return float(np.sum(1 / (math.pi * np.sqrt(peak ** 2 - inside ** 2))))
+
+
+def mtbf_seconds(resolve, tau, aperture, density, band, tau_comparator, rate=CONVERSION_RATE):
+    """exp(resolve / tau) / (rate p(b) b / tau_c T0), with density p(b) summed per conversion."""
+    for name, value in (("resolve time", resolve), ("latch tau", tau), ("aperture", aperture),
+                        ("edge density", density), ("band", band), ("comparator tau", tau_comparator)):
+        if not value > 0:
+            raise bd.MeasureError(f"the MTBF needs a positive {name}")
+    exponent = resolve / tau - math.log(rate * density * band / tau_comparator * aperture)
+    if exponent > 700:
+        raise bd.MeasureError(f"the MTBF exceeds a float (ln of seconds {exponent:.0f})")
+    return math.exp(exponent)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--step-ps", type=float, default=bd.default_step_ps(), help="largest time step of the transients")
-    parser.add_argument("--code", type=int, help="trim code, by default the converter benches' code at this supply")
+    parser.add_argument("--code", type=int, default=CODE, help="trim code, by default the longest one allowed")
     args = parser.parse_args()
     began = time.time()
     conditions = bd.Conditions.from_environment(args.step_ps * 1e-12)
-    code = args.code if args.code is not None else trimmed_code(conditions.vdd)
-    if not 0 <= code <= 31:
-        raise bd.MeasureError(f"code {code} is outside 0 to 31")
+    if not 0 <= args.code <= 31:
+        raise bd.MeasureError(f"code {args.code} is outside 0 to 31")
+    try:
+        plan = budget.read()
+        need = budget.get(plan, "budget_need")
+        budgeted = budget.get(plan, "budget_deadline")
+    except budget.BudgetError as error:
+        raise bd.MeasureError(str(error)) from None
 
-    # trip point and the detector's setup time at the trim code
+    # trip point and the comparator's decision time
     progress("bisecting the trip point at code 31")
     trip, _ = bd.find_trip(conditions, code=31, span=32e-3, points=7)
+    progress("trip point %.3f mV, timing decisions at code 31" % (trip * 1e3))
+    cycles = bd.staircase(conditions, "timing", [trip + v for v in TIMING_OFFSETS], 31, warmup=0)
+    tau_comparator, _, _ = bd.fit_decision_time(*zip(*[(c.vdiff, c.decision_time) for c in cycles if c.side]))
+    noise, density = comparator_noise(conditions, tau_comparator)
+    progress("comparator tau %.1f ps, noise %.0f uV (estimate)" % (tau_comparator * 1e12, noise * 1e6))
 
-    # The input sits at the upper band edge, as for the detector setup time, so the
-    # p side's latch (qp, dp) is the one measured.
-    vdiff = trip + bd.TARGET_MV * 1e-3
-    progress("trip point %.3f mV, measuring the detector setup time at code %d" % (trip * 1e3, code))
-    setup, bracket = detector_setup(conditions, trip, code)
-    progress("setup %.1f ps (bracket %.1f ps)" % (setup * 1e12, bracket * 1e12))
-
-    # comparisons with the comparator's clock on its own buffer
+    # comparisons on the upper band edge, the comparator's clock on its own buffer
+    band = bd.TARGET_MV * 1e-3
     split = bd.Conditions(conditions.header, str(split_clock(conditions.netlist, conditions.folder)),
                           conditions.folder, conditions.vdd, conditions.step, conditions.kit_cells)
     gate = bd.kit_subcircuit(bd.kit_path(), conditions.folder, "sky130_fd_sc_hd__dlclkp_1")
     names = (f"latch{k}" for k in range(10000))
 
     def run(shift):
-        result = shifted_comparison(split, next(names), vdiff, code, shift, gate)
+        result = shifted_comparison(split, next(names), trip + band, args.code, shift, gate)
         progress("shift %+.6f ps: margin %.3f ps, settle %.1f ps, side %s" % (
             shift * 1e12, result.margin * 1e12, result.settle * 1e12, result.side))
         return result
 
-    # find the capture threshold from the margin at zero shift
+    # find the capture threshold, then sweep both sides of it
+    progress("searching the detector's capture at code %d" % args.code)
     reference = run(0.0)
-    threshold, results = find_threshold(run, reference.margin - setup)
+    threshold, results = find_threshold(run, reference.margin - SETUP_GUESS)
     progress("threshold at a shift of %.6f ps" % (threshold * 1e12))
-
-    # sweep both sides of it
     for delta in DELTAS:
         results += [run(threshold - delta), run(threshold + delta)]
     table = conditions.folder / "latch_settles.csv"
     write_settles(table, results)
 
-    # fit near the sampling edge
-    resolve = min(r.resolve for r in results)
-    fit = fit_latch(read_settles(table), resolve)
-    progress("fit over %d points, rms %.1f ps, margin0 %.3f ps, c %.0f and %.0f ps" % (
+    # latch fit and dl from the pin
+    fit = fit_latch(read_settles(table), threshold)
+    deadlines = [r.deadline for r in [reference] + results]
+    deadline = float(np.median(deadlines))
+    if max(deadlines) - min(deadlines) > 1e-12:
+        raise bd.MeasureError("dl moved by %.2f ps between comparisons" % ((max(deadlines) - min(deadlines)) * 1e12))
+    resolve = need - deadline
+    progress("fit over %d points, rms %.1f ps, setup %.1f ps, c %.0f and %.0f ps" % (
         fit.points, fit.rms * 1e12, fit.margin0 * 1e12, fit.c_captured * 1e12, fit.c_missed * 1e12))
-    years = mtbf_seconds(resolve, fit.tau, fit.aperture()) / YEAR
-    print("figures below come from transients of the core netlist that signoff gives")
-    print(f"tau_latch_ps = {fit.tau * 1e12:.2f}")
-    print(f"resolve_ns = {resolve * 1e9:.3f}")
+
+    # MTBF for a DC input on a band edge and for a full-scale sine
+    held = mtbf_seconds(resolve, fit.tau, fit.aperture(), edge_density_dc(noise), band, tau_comparator)
+    sine = mtbf_seconds(resolve, fit.tau, fit.aperture(), edge_density_sine(band), band, tau_comparator)
+    print("figures below come from transients of the core netlist that signoff gives; the noise is an "
+          "estimate from .noise")
+    print(f"code = {args.code}")
+    print(f"tau_latch_ps = {fit.tau * 1e12:.3f}")
     print(f"aperture_ps = {fit.aperture() * 1e12:.4g}")
-    print(f"mtbf_years = {years:.4g}")
-    print(f"setup_ps = {setup * 1e12:.2f}")
+    print(f"setup_ps = {fit.margin0 * 1e12:.2f}")
+    print(f"deadline_ns = {deadline * 1e9:.4f}")
+    print(f"deadline_slack_ns = {(budgeted - deadline) * 1e9:.4f}")
+    print(f"resolve_ns = {resolve * 1e9:.4f}")
+    print(f"tau_comparator_ps = {tau_comparator * 1e12:.2f}")
+    print(f"noise_uv = {noise * 1e6:.1f}")
+    print(f"mtbf_years = {held / YEAR:.4g}")
+    print(f"mtbf_sine_years = {sine / YEAR:.4g}")
     print(f"fit_points = {fit.points}")
-    print(f"fit_rms_ps = {fit.rms * 1e12:.1f}")
+    print(f"fit_rms_ps = {fit.rms * 1e12:.2f}")
     progress("done in %.0f s" % (time.time() - began))
 
 

@@ -41,32 +41,34 @@ def main():
     args = parser.parse_args()
     folder = Path(args.folder)
 
-    # refit the bench's table as the bench does
+    # refit the bench's table as the bench does, about the last capture and the first miss
     comparisons = mtbf.read_settles(folder / "latch_settles.csv")
     resolve = printed_figure(folder / "command.log", "resolve_ns") * 1e-9
-    fit = mtbf.fit_latch(comparisons, resolve)
-    years = mtbf.mtbf_seconds(resolve, fit.tau, fit.aperture()) / mtbf.YEAR
+    years = printed_figure(folder / "command.log", "mtbf_years")
+    captured = max(p.shift for p in comparisons if p.side == "c")
+    missed = min(p.shift for p in comparisons if p.side == "m")
+    fit = mtbf.fit_latch(comparisons, (captured + missed) / 2)
     print(f"tau {fit.tau * 1e12:.1f} ps, T0 {fit.aperture() * 1e12:.2f} ps, MTBF {years:.3g} years")
 
-    # settle time against margin, with the fit on each side
+    # settle time against the distance from the threshold, with the fit run on to the resolve time
+    unsettled = fit.aperture() * math.exp(-resolve / fit.tau)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for side, colour, label, c, sign in (("c", "tab:blue", "captured", fit.c_captured, 1),
-                                         ("m", "tab:red", "missed", fit.c_missed, -1)):
+    for side, colour, label, c in (("c", "tab:blue", "captured", fit.c_captured),
+                                   ("m", "tab:red", "missed", fit.c_missed)):
         points = [p for p in comparisons if p.side == side and math.isfinite(p.settle)]
-        axes.plot([p.margin * 1e12 for p in points], [p.settle * 1e9 for p in points], "o", ms=3, color=colour,
-                  label=label)
-        distance = np.geomspace(0.05e-12, 25e-12, 200)
-        axes.plot((fit.margin0 + sign * distance) * 1e12, (-fit.tau * np.log(distance) + c) * 1e9, "-", lw=0.8,
-                  color=colour)
-    axes.axhline(resolve * 1e9, color="0.3", ls="--", lw=0.8, label=f"sampling edge, {resolve * 1e9:.2f} ns after dl")
-    axes.axhspan(mtbf.FIT_WINDOW[0] * resolve * 1e9, mtbf.FIT_WINDOW[1] * resolve * 1e9, color="0.85", alpha=0.5,
-                 label="points fitted")
-    axes.set_xlim((fit.margin0 - 20e-12) * 1e12, (fit.margin0 + 20e-12) * 1e12)
-    axes.set_ylim(0, 25)
-    axes.set_xlabel("Margin, dl less the comparator's decision (ps)")
+        axes.semilogx([abs(p.shift - fit.shift0) for p in points], [p.settle * 1e9 for p in points], "o", ms=3,
+                      color=colour, label=label)
+        distance = np.geomspace(unsettled / 10, mtbf.FIT_REACH, 200)
+        axes.semilogx(distance, (-fit.tau * np.log(distance) + c) * 1e9, "-", lw=0.8, color=colour)
+    axes.axvspan(1e-18, mtbf.FIT_REACH, color="0.9", alpha=0.5, label="reach of the fit")
+    axes.axhline(resolve * 1e9, color="0.3", ls="--", lw=0.8,
+                 label=f"flip-flops need the decision, {resolve * 1e9:.2f} ns after dl")
+    axes.set_xlim(unsettled / 10, 1e-10)
+    axes.set_ylim(0, resolve * 1.2e9)
+    axes.set_xlabel("Comparator clock from the capture threshold (s)")
     axes.set_ylabel("dp, dn, md settled after dl (ns)")
-    axes.set_title(f"Decision latch, {args.corner}, extracted core: tau {fit.tau * 1e9:.2f} ns, "
-                   f"T0 {fit.aperture() * 1e12:.0f} ps", fontsize=9)
+    axes.set_title(f"Decision latch, {args.corner}, extracted core: tau {fit.tau * 1e12:.0f} ps, "
+                   f"T0 {fit.aperture() * 1e12:.2g} ps, MTBF {years:.2g} years on a band edge", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.text(0.99, 0.01, f"{GENERATOR}, transient of the extracted core", ha="right", va="bottom",

@@ -86,6 +86,10 @@ iacr 0 topr dc 0 ac 0
 
 .csparam vhigh = {vdd}
 
+* DAC settling allowed by the timing budget
+.include budget.inc
+.csparam dac_settle_budget = {budget_dac_settle}
+
 .control
 set num_threads=1
 set ngbehavior=hsa
@@ -338,11 +342,12 @@ let cside_ff = cside_max * 1e15
 let unit_ff = unit * 1e15
 let cp_margin_ff = unit_ff - cp_ff
 let settle_ns = settle * 1e9
+let settle_slack_ns = (dac_settle_budget - settle) * 1e9
 let gain_error_lsb = max(abs(gain_err[0]), abs(gain_err[1]))
 let gate_stress_v = gstress
 print ron_spread_ps ron_max_ohm ron_min_ohm cside_ff cp_ff unit_ff cp_margin_ff
 print pedestal_mv pedestal_cm_mv pedestal_cm_spread_mv
-print track_tau_ns settle_ns gain_error_lsb
+print track_tau_ns settle_ns settle_slack_ns gain_error_lsb
 print gate_stress_v
 .endc
 

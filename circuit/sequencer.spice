@@ -1,9 +1,10 @@
 * AMBIT sequencer wrapper
 
-* Clock-to-output delay of the sequencer's flops, and the bridges' logic
-* level. A deck that needs other values sets them after including this file,
-* because the last .param of a name wins (seq_delay=1.2n at ss_cold).
+* Bridge delays and logic level. seq_params.inc sets them from the timing
+* budget for the converter benches; a deck that needs other values sets them
+* after including this file, because the last .param of a name wins.
 .param seq_delay = 0.4n
+.param seq_decision_delay = 1p
 .param seq_vdd = 1.8
 
 .subckt sequencer clk en t4 t3 t2 t1 t0 dp dn md trk cmp_en den tq4 tq3 tq2 tq1 tq0
@@ -11,8 +12,9 @@
 + code7 code6 code5 code4 code3 code2 code1 code0 eoc vdds vss
 
 * inputs to logic levels, in the order of din[9:0]
-abridge_in [clk en t4 t3 t2 t1 t0 dp dn md]
-+ [d_clk d_en d_t4 d_t3 d_t2 d_t1 d_t0 d_dp d_dn d_md] seq_in
+abridge_in [clk en t4 t3 t2 t1 t0]
++ [d_clk d_en d_t4 d_t3 d_t2 d_t1 d_t0] seq_in
+abridge_decision [dp dn md] [d_dp d_dn d_md] seq_decision
 
 * Verilated sequencer, dout[28:0] from its top bit down
 acosim [d_clk d_en d_t4 d_t3 d_t2 d_t1 d_t0 d_dp d_dn d_md]
@@ -33,6 +35,12 @@ abridge_out [d_trk d_cmp_en d_den d_tq4 d_tq3 d_tq2 d_tq1 d_tq0
 * stands for resolves either way, and dp equal to dn is read as a timeout.
 .model seq_in adc_bridge in_low={seq_vdd / 2} in_high={seq_vdd / 2}
 + rise_delay=1p fall_delay=1p
+
+* Delay the decisions so that the falling clk edge takes them as they stood
+* when the routed flip-flops need them, which is earlier than the edge at the
+* pin by the clock tree's latency less setup and the input path.
+.model seq_decision adc_bridge in_low={seq_vdd / 2} in_high={seq_vdd / 2}
++ rise_delay={seq_decision_delay} fall_delay={seq_decision_delay}
 .model seq_logic d_cosim simulation="$ROOT/build/rtl/ambit_seq.so" delay={seq_delay}
 .model seq_out dac_bridge out_low=0 out_high={seq_vdd} out_undef={seq_vdd / 2}
 + input_load=1f t_rise=100p t_fall=100p
@@ -50,7 +58,7 @@ xbuf_tq1 a_tq1 vss vss vdds vdds tq1 sky130_fd_sc_hd__buf_2 $ static trim, one s
 xbuf_tq0 a_tq0 vss vss vdds vdds tq0 sky130_fd_sc_hd__buf_2 $ static trim, one starving switch
 
 * DAC group controls, p side
-xbuf_sp5 a_sp5 vss vss vdds vdds sp5 sky130_fd_sc_hd__buf_4 $ x4 so the group inverters switch within the 1.2 ns budget
+xbuf_sp5 a_sp5 vss vss vdds vdds sp5 sky130_fd_sc_hd__buf_4 $ x4 so the group inverters switch with the routed outputs' edges
 xbuf_sp4 a_sp4 vss vss vdds vdds sp4 sky130_fd_sc_hd__buf_4 $ same drive as sp5 for equal timing
 xbuf_sp3 a_sp3 vss vss vdds vdds sp3 sky130_fd_sc_hd__buf_4 $ same drive as sp5 for equal timing
 xbuf_sp2 a_sp2 vss vss vdds vdds sp2 sky130_fd_sc_hd__buf_4 $ same drive as sp5 for equal timing

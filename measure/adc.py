@@ -130,28 +130,60 @@ def read_conversions(table, vdd, period, restarts=()):
     return record
 
 
-def count_undecided(table, vdd):
-    """Count the falling clk edges of comparison cycles at which dp, dn or md is mid-rail.
+def comparison_edges(table, vdd):
+    """Rising clk edges that start a comparison, with the clock period.
 
-    A comparison cycle is one in which clkc was high in the half period before the edge.
+    A comparison cycle is one in which clkc is high a quarter period after
+    the edge. Edges without a whole period of waveform after them are left out.
     """
     time = signal(table, "time")
-    clk_falls = crossings(time, signal(table, "clk"), vdd / 2, rising=False)
     period = clock_period(table, vdd)
+    rises = crossings(time, signal(table, "clk"), vdd / 2, rising=True)
+    edges = [edge for edge in rises
+             if edge + period <= time[-1] and value_at(table, "clkc", edge + period / 4) > vdd / 2]
+    return edges, period
+
+
+def count_undecided(table, vdd, sample_after):
+    """Count the comparison cycles in which dp, dn or md is mid-rail sample_after the rising clk edge."""
+    edges, _ = comparison_edges(table, vdd)
     undecided = 0
-    edges = 0
-    for edge in clk_falls:
-        if edge - period / 4 < time[0]:
-            continue
-        if value_at(table, "clkc", edge - period / 4) < vdd / 2:
-            continue
-        edges += 1
+    for edge in edges:
         for name in ("dp", "dn", "md"):
-            level = value_at(table, name, edge)
+            level = value_at(table, name, edge + sample_after)
             if LOW_SHARE * vdd <= level <= HIGH_SHARE * vdd:
                 undecided += 1
                 break
-    return undecided, edges
+    return undecided, len(edges)
+
+
+def decision_settle(table, vdd, low=0.1, high=0.9):
+    """Latest time after the rising clk edge of a comparison at which dp, dn or md leaves low to high of vdd.
+
+    Each cycle is read from its rising edge to the next. A signal still inside
+    the band at the end of its cycle has not settled, and gives a whole period.
+    """
+    time = signal(table, "time")
+    edges, period = comparison_edges(table, vdd)
+    if not edges:
+        raise WaveformError("no comparison cycle to time the decisions")
+    latest = 0.0
+    for edge in edges:
+        start = np.searchsorted(time, edge, side="right")
+        stop = np.searchsorted(time, edge + period, side="right")
+        for name in ("dp", "dn", "md"):
+            values = signal(table, name)[start - 1:stop]
+            inside = np.nonzero((values > low * vdd) & (values < high * vdd))[0]
+            if inside.size == 0:
+                continue
+            k = inside[-1]
+            if k == values.size - 1:
+                return period
+            level = high * vdd if values[k + 1] >= high * vdd else low * vdd
+            t0, t1 = time[start - 1 + k], time[start + k]
+            when = t0 + (level - values[k]) * (t1 - t0) / (values[k + 1] - values[k])
+            latest = max(latest, when - edge)
+    return latest
 
 
 def decision_hold(table, vdd, share=0.1):
@@ -189,6 +221,21 @@ def decision_hold(table, vdd, share=0.1):
     if not holds:
         raise WaveformError("no comparison cycle to time the decision hold")
     return min(holds)
+
+
+def control_delay(table, vdd):
+    """Median time from a falling clk edge to the fall of trk that follows it within half a period."""
+    time = signal(table, "time")
+    period = clock_period(table, vdd)
+    falls = crossings(time, signal(table, "clk"), vdd / 2, rising=False)
+    delays = []
+    for trk in crossings(time, signal(table, "trk"), vdd / 2, rising=False):
+        before = falls[(falls < trk) & (falls > trk - period / 2)]
+        if before.size:
+            delays.append(trk - before[-1])
+    if not delays:
+        raise WaveformError("no fall of trk follows a falling clk edge")
+    return float(np.median(delays))
 
 
 def clock_period(table, vdd):

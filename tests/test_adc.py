@@ -92,15 +92,67 @@ def test_rising_and_falling_crossings_are_distinct():
 
 def test_undecided_edge_is_counted_only_in_a_comparison_cycle():
     clean = synthetic_table([10], [0.0])
-    assert adc.count_undecided(clean, VDD)[0] == 0
+    assert adc.count_undecided(clean, VDD, 4.7e-9)[0] == 0
 
-    # a mid-rail dp at the falling edge of clock 4 of the first frame
+    # a mid-rail dp 4.7 ns into clock 4 of the first frame
     flagged = synthetic_table([10], [0.0], undecided_at=3 * PERIOD + PERIOD / 2)
-    assert adc.count_undecided(flagged, VDD)[0] == 1
+    assert adc.count_undecided(flagged, VDD, 4.7e-9)[0] == 1
+
+    # the same dp sampled 1.5 ns later, after it has settled
+    assert adc.count_undecided(flagged, VDD, 6.2e-9)[0] == 0
 
     # the same fault at a tracking clock, where the comparator is idle
     idle = synthetic_table([10], [0.0], undecided_at=PERIOD / 2)
-    assert adc.count_undecided(idle, VDD)[0] == 0
+    assert adc.count_undecided(idle, VDD, 4.7e-9)[0] == 0
+
+
+def settle_table(ramps, comparison=(True, True, True)):
+    """Three comparison cycles and a fourth, each output ramping up over 200 ps at a delay after its edge.
+
+    ramps holds one (signal, delay) per cycle. Every output clears over 200 ps
+    from 0.8 ns after the next edge.
+    """
+    step, offset = 10e-12, 1e-9
+    time = np.arange(0, offset + 3 * PERIOD + 2 * step, step)
+    clk = np.where((time >= offset) & (((time - offset) % PERIOD) < PERIOD / 2), VDD, 0.0)
+    clkc = np.zeros_like(time)
+    outputs = {name: np.zeros_like(time) for name in ("dp", "dn", "md")}
+    for cycle, ((name, delay), compared) in enumerate(zip(ramps, comparison)):
+        rise = offset + cycle * PERIOD
+        if compared:
+            clkc[(time >= rise + 0.5e-9) & (time < rise + PERIOD / 2 + 0.5e-9)] = VDD
+        up = np.clip((time - rise - delay) / 200e-12, 0, 1)
+        down = np.clip((rise + PERIOD + 1.0e-9 - time) / 200e-12, 0, 1)
+        outputs[name] = np.maximum(outputs[name], VDD * np.minimum(up, down))
+    table = {"time": time, "clk": clk, "clkc": clkc}
+    table.update(outputs)
+    return table
+
+
+def test_decision_settle_is_the_latest_of_the_cycles():
+    print("outputs ramping from 3.0, 2.0 and 1.5 ns after their edges, leaving 90 % 180 ps later")
+    ramps = [("md", 3.0e-9), ("dp", 2.0e-9), ("dn", 1.5e-9)]
+    assert adc.decision_settle(settle_table(ramps), VDD) == pytest.approx(3.18e-9, abs=0.01e-9)
+    assert adc.decision_settle(settle_table(ramps[::-1]), VDD) == pytest.approx(3.18e-9, abs=0.01e-9)
+
+
+def test_decision_settle_ignores_cycles_without_a_comparison():
+    ramps = [("dp", 2.0e-9), ("md", 3.0e-9), ("dn", 1.5e-9)]
+    table = settle_table(ramps, comparison=(True, False, True))
+    assert adc.decision_settle(table, VDD) == pytest.approx(2.18e-9, abs=0.01e-9)
+
+
+def test_decision_settle_of_an_output_left_mid_rail():
+    print("md stuck at half of vdd through its cycle")
+    table = settle_table([("dp", 2.0e-9), ("md", 3.0e-9), ("dn", 1.5e-9)])
+    time = table["time"]
+    table["md"][(time > 14.2e-9) & (time < 22e-9)] = VDD / 2
+    assert adc.decision_settle(table, VDD) == pytest.approx(PERIOD)
+
+
+def test_decision_settle_without_a_comparison_fails():
+    with pytest.raises(adc.WaveformError):
+        adc.decision_settle(settle_table([("dp", 2e-9)] * 3, comparison=(False, False, False)), VDD)
 
 
 def converter_codes(inputs, offset, half_width):
@@ -243,3 +295,17 @@ def test_restart_forgives_only_the_gap_after_it():
     table = synthetic_table([10, 20, 30, 40], [0, 0, 0, 0], eoc_gap=11)
     record = adc.read_conversions(table, VDD, PERIOD, restarts=[15 * PERIOD])
     assert record.eoc_errors == 2
+
+
+def test_control_delay_follows_the_falling_edge():
+    print("trk falling 2.2 ns after the falling clk edge of clock 3 in each frame")
+    table = synthetic_table([10, 20], [0.0, 0.0])
+    time = table["time"]
+    trk = np.zeros_like(time)
+    for start in (0.0, 10 * PERIOD):
+        trk[(time >= start) & (time < start + 2.5 * PERIOD + 2.2e-9)] = VDD
+    table["trk"] = trk
+    assert adc.control_delay(table, VDD) == pytest.approx(2.2e-9, abs=0.06e-9)
+    table["trk"] = np.zeros_like(time)
+    with pytest.raises(adc.WaveformError):
+        adc.control_delay(table, VDD)

@@ -13,13 +13,13 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.6
 
 
-def settle_points(tau, margin0, c_captured, c_missed, deltas):
-    """Comparisons whose settle times follow the latch law exactly."""
+def settle_points(tau, shift0, margin0, c_captured, c_missed, deltas):
+    """Comparisons whose settle times follow the latch law exactly, captured at the earlier shifts."""
     points = []
     for delta in deltas:
-        margin = margin0 + delta
-        c = c_captured if delta > 0 else c_missed
-        points.append(mtbf.Comparison(-delta, margin, -tau * math.log(abs(delta)) + c, "c" if delta > 0 else "m"))
+        c = c_captured if delta < 0 else c_missed
+        points.append(mtbf.Comparison(shift0 + delta, margin0 - delta, -tau * math.log(abs(delta)) + c,
+                                      "c" if delta < 0 else "m"))
     return points
 
 
@@ -71,42 +71,66 @@ def test_final_side():
     assert mtbf.final_side(waves, 0.5e-9, VDD) == "u"
 
 
-@pytest.mark.parametrize("c_captured, c_missed", [(-52e-9, -54e-9), (-54e-9, -52e-9)])
+NEAR = [10 ** (k / 4) * 1e-15 for k in range(0, 14)]
+
+
+@pytest.mark.parametrize("c_captured, c_missed", [(-0.6e-9, -0.62e-9), (-0.62e-9, -0.6e-9)])
 def test_fit_recovers_tau_and_both_sides(c_captured, c_missed):
-    print(f"fitting tau 2.1 ns with c {c_captured * 1e9:.0f} ns captured and {c_missed * 1e9:.0f} ns missed")
-    deltas = [d * 1e-12 for d in (0.002, 0.2, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 7, 8.5, 10, 12, 14, 20)]
-    points = settle_points(2.1e-9, 133.7e-12, c_captured, c_missed, deltas + [-d for d in deltas])
-    resolve = 3.3e-9
-    fit = mtbf.fit_latch(points, resolve)
-    used = [p for p in points if resolve / 2 <= p.settle <= resolve]
-    assert fit.points == len(used) >= 5
-    assert fit.tau == pytest.approx(2.1e-9, rel=1e-3)
-    assert fit.margin0 == pytest.approx(133.7e-12, abs=0.01e-12)
-    assert fit.c_captured == pytest.approx(c_captured, abs=0.05e-9)
-    assert fit.c_missed == pytest.approx(c_missed, abs=0.05e-9)
-    assert fit.aperture() == pytest.approx(math.exp(c_captured / 2.1e-9) + math.exp(c_missed / 2.1e-9), rel=0.01)
-
-
-def test_fit_recovers_a_fast_latch():
-    print("fitting tau 30 ps about a resolve time of 0.5 ns")
-    deltas = [10 ** (k / 4) * 1e-15 for k in range(0, 20)]
-    points = settle_points(30e-12, 50e-12, -0.6e-9, -0.62e-9, deltas + [-d for d in deltas])
-    fit = mtbf.fit_latch(points, 0.5e-9)
+    print(f"fitting tau 30 ps with c {c_captured * 1e9:.2f} ns captured and {c_missed * 1e9:.2f} ns missed")
+    far = [5e-12, 10e-12, 40e-12]
+    points = settle_points(30e-12, 13.37e-12, 140e-12, c_captured, c_missed,
+                           NEAR + far + [-d for d in NEAR + far])
+    fit = mtbf.fit_latch(points, 13.37e-12)
+    assert fit.points == 2 * len([d for d in NEAR if d <= mtbf.FIT_REACH])
     assert fit.tau == pytest.approx(30e-12, rel=1e-3)
+    assert fit.shift0 == pytest.approx(13.37e-12, abs=1e-16)
+    assert fit.margin0 == pytest.approx(140e-12, abs=1e-15)
+    assert fit.c_captured == pytest.approx(c_captured, abs=1e-13)
+    assert fit.c_missed == pytest.approx(c_missed, abs=1e-13)
+    assert fit.aperture() == pytest.approx(math.exp(c_captured / 30e-12) + math.exp(c_missed / 30e-12), rel=0.01)
+
+
+def test_fit_recovers_a_slow_latch():
+    print("fitting tau 1.6 ns, as the keeper-only latch had")
+    points = settle_points(1.6e-9, -20e-12, 130e-12, -40e-9, -42e-9, NEAR + [-d for d in NEAR])
+    fit = mtbf.fit_latch(points, -20e-12)
+    assert fit.tau == pytest.approx(1.6e-9, rel=1e-3)
 
 
 def test_mtbf_known_answer():
-    print("MTBF of tau 50 ps, T0 20 ps and 2.5 ns at 100 MHz and 70 MHz")
-    seconds = mtbf.mtbf_seconds(2.5e-9, 50e-12, 20e-12)
-    assert seconds == pytest.approx(math.exp(50) / (20e-12 * 1e8 * 7e7), rel=1e-12)
-    assert mtbf.mtbf_seconds(2.5e-9, 100e-12, 20e-12) < seconds * 1e-10
+    print("MTBF of tau 50 ps, T0 20 ps, 2.5 ns, 1000 per volt at a 4.69 mV edge and tau_c 100 ps")
+    seconds = mtbf.mtbf_seconds(2.5e-9, 50e-12, 20e-12, 1000, 4.6875e-3, 100e-12)
+    assert seconds == pytest.approx(math.exp(50) / (1e7 * 1000 * 4.6875e-3 / 100e-12 * 20e-12), rel=1e-9)
+    assert mtbf.mtbf_seconds(2.5e-9, 100e-12, 20e-12, 1000, 4.6875e-3, 100e-12) < seconds * 1e-10
+    assert mtbf.mtbf_seconds(2.5e-9, 50e-12, 20e-12, 2000, 4.6875e-3, 100e-12) == pytest.approx(seconds / 2)
     with pytest.raises(bd.MeasureError):
-        mtbf.mtbf_seconds(2.5e-9, -50e-12, 20e-12)
+        mtbf.mtbf_seconds(2.5e-9, -50e-12, 20e-12, 1000, 4.6875e-3, 100e-12)
+    with pytest.raises(bd.MeasureError):
+        mtbf.mtbf_seconds(-0.1e-9, 50e-12, 20e-12, 1000, 4.6875e-3, 100e-12)
+
+
+def test_edge_density_of_a_held_input():
+    print("a DC input on the edge with 0.4 mV of noise")
+    assert mtbf.edge_density_dc(0.4e-3) == pytest.approx(997.356, rel=1e-5)
+    with pytest.raises(bd.MeasureError):
+        mtbf.edge_density_dc(0.0)
+
+
+def test_edge_density_of_a_sine():
+    print("one threshold at zero, then all 127 at 18.75 mV")
+    one = mtbf.edge_density_sine(4.6875e-3, peak=1.08, thresholds=[0.0])
+    assert one == pytest.approx(2 / (math.pi * math.sqrt(1.08 ** 2 - 4.6875e-3 ** 2)), rel=1e-9)
+    every = mtbf.edge_density_sine(4.6875e-3)
+    assert every == pytest.approx(2 / (2 * 2.4 / 256), rel=0.1)
+    assert mtbf.edge_density_sine(4.6875e-3, peak=0.01) == pytest.approx(
+        2 / (math.pi * math.sqrt(0.01 ** 2 - 4.6875e-3 ** 2)), rel=1e-9)
+    with pytest.raises(bd.MeasureError):
+        mtbf.edge_density_sine(0.0)
 
 
 def test_settle_table_round_trip(tmp_path):
     print("writing and reading back a settle table")
-    points = settle_points(2.1e-9, 133.7e-12, -52e-9, -54e-9, [1e-12, -1e-12, 5e-12, -5e-12])
+    points = settle_points(30e-12, 0.0, 140e-12, -0.6e-9, -0.62e-9, [1e-12, -1e-12, 5e-12, -5e-12])
     points.append(mtbf.Comparison(0.0, 133.7e-12, math.nan, "u"))
     path = tmp_path / "latch_settles.csv"
     mtbf.write_settles(path, points)
@@ -123,11 +147,11 @@ def test_settle_table_rejects_bad_files(name):
         mtbf.read_settles(CASES / name)
 
 
-def test_fit_fails_without_points_about_the_resolve_time():
-    print("fitting a table whose points all settle far from the resolve time")
+def test_fit_fails_without_points_near_the_threshold():
+    print("fitting a table whose points all lie far from the threshold")
     points = mtbf.read_settles(CASES / "latch_settles_far.csv")
     with pytest.raises(bd.MeasureError):
-        mtbf.fit_latch(points, 3.3e-9)
+        mtbf.fit_latch(points, 0.4e-9)
 
 
 def test_trimmed_code_follows_the_pins_file(tmp_path):
@@ -139,10 +163,22 @@ def test_trimmed_code_follows_the_pins_file(tmp_path):
         mtbf.trimmed_code(1.8, garbled)
 
 
-def test_fit_fails_on_a_capture_below_a_miss():
-    print("fitting points whose sides are swapped at one margin")
-    deltas = [d * 1e-12 for d in (1.5, 2, 3, 4, 5, 6, 7)]
-    points = settle_points(2.1e-9, 133.7e-12, -52e-9, -54e-9, deltas + [-d for d in deltas])
-    points[5].side = "m"
+def test_fit_leaves_out_interleaved_sides():
+    print("fitting points whose sides are swapped at 5 fs from the threshold")
+    points = settle_points(30e-12, 0.0, 140e-12, -0.6e-9, -0.62e-9, NEAR + [-d for d in NEAR])
+    swapped = [p for p in points if abs(p.shift + 5.6e-15) < 1e-16]
+    assert len(swapped) == 1
+    swapped[0].side = "m"
+    fit = mtbf.fit_latch(points, 0.0)
+    assert fit.points == len(points) - 4
+    assert fit.tau == pytest.approx(30e-12, rel=1e-3)
+
+
+def test_fit_fails_on_sides_interleaved_far_apart():
+    print("fitting points whose sides are swapped at 0.3 ps from the threshold")
+    points = settle_points(30e-12, 0.0, 140e-12, -0.6e-9, -0.62e-9, NEAR + [-d for d in NEAR])
+    swapped = [p for p in points if abs(p.shift + 0.316e-12) < 1e-15]
+    assert len(swapped) == 1
+    swapped[0].side = "m"
     with pytest.raises(bd.MeasureError):
-        mtbf.fit_latch(points, 3.3e-9)
+        mtbf.fit_latch(points, 0.0)
