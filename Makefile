@@ -83,9 +83,9 @@ drift:
 flow:
 	$(PYTHON) benches/seq_flow.py --out build/flow
 
-# Decision latch MTBF at the slow corner, on the extracted core, and its plot
+# Decision path MTBF at every corner, on the extracted core, and its plot at the slow corner
 mtbf: rtl layout
-	$(SIGNOFF) sim signoff/ambit.toml mtbf --corner ss_cold --samples 0 --out build/mtbf
+	$(SIGNOFF) sim signoff/ambit.toml mtbf --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/mtbf
 	$(PYTHON) benches/plot_latch.py build/mtbf/spec/mtbf/ss_cold
 
 # Datasheet plots of the model bench, by default from the run that make test leaves
