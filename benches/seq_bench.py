@@ -6,6 +6,7 @@ import random
 import sys
 import time
 from collections import Counter, deque
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -14,11 +15,16 @@ import seq_trace  # noqa: E402
 from seq_trace import Clock, TraceError  # noqa: E402
 from measure.seqref import (  # noqa: E402
     FRAME_CLOCKS,
+    NEGATIVE,
     OUTPUTS,
+    POSITIVE,
     RESET_CLOCKS,
     STEPS,
+    TIMEOUT,
     TRACK_CLOCKS,
     Sequencer,
+    convert,
+    outcome_from_pins,
 )
 
 SEED = 1
@@ -33,6 +39,7 @@ DECIDED_PINS = (POSITIVE_PINS, NEGATIVE_PINS)
 EQUAL_PINS = ((0, 0, 0), (1, 1, 0))
 DEADLINE_PINS = ((0, 0, 1), (1, 0, 1), (0, 1, 1), (1, 1, 1))
 TIMEOUT_PINS = EQUAL_PINS + DEADLINE_PINS
+COMBINATIONS = tuple((dp, dn, md) for dp in (0, 1) for dn in (0, 1) for md in (0, 1))
 
 
 class Stimulus:
@@ -47,6 +54,8 @@ class Stimulus:
         self.plan = None
         self.clocks = []
         self.expected = []
+        self.starts = []
+        self.directed = []
 
     def random_pins(self):
         return tuple(self.random.randrange(2) for _ in range(3))
@@ -66,6 +75,7 @@ class Stimulus:
         position = self.model.position
         if position == 1:
             self.plan = self.plans.popleft() if self.plans else self.random_plan()
+            self.starts.append((len(self.clocks), self.plan))
         step = position - TRACK_CLOCKS
         decision = tuple(self.plan[step - 1]) if 1 <= step <= STEPS else self.random_pins()
         fall = self.model.fall(*decision)
@@ -112,6 +122,60 @@ def timeout_plan(stimulus, step, pins):
     return plan
 
 
+@dataclass
+class Directed:
+    """A frame whose comparison step gets one combination of dp, dn and md."""
+
+    start: int
+    plan: list
+    step: int
+
+    def clean_frames(self):
+        """Frames of the three clean outcomes at step, the others as planned."""
+        earlier = [outcome_from_pins(*pins) for pins in self.plan[:self.step - 1]]
+        later = [outcome_from_pins(*pins) for pins in self.plan[self.step:]]
+        return {
+            POSITIVE: convert(earlier + [POSITIVE] + later),
+            NEGATIVE: convert(earlier + [NEGATIVE] + later),
+            TIMEOUT: convert(earlier + [TIMEOUT]),
+        }
+
+
+def directed_frames(stimulus):
+    """Every frame of the combinations case, by its first clock."""
+    steps = {id(plan): step for plan, step in stimulus.directed}
+    return [Directed(start, plan, steps[id(plan)]) for start, plan in stimulus.starts if id(plan) in steps]
+
+
+def unclean(directed, trace):
+    """Failures of the directed frames: a code of no clean outcome, or DAC controls
+    that differ from the clean decision that the code records."""
+    failures = []
+    for frame in directed:
+        pins = frame.plan[frame.step - 1]
+        where = f"comparison {frame.step} with dp dn md {seq_trace.pin_text(pins)}"
+        end = frame.start + FRAME_CLOCKS
+        if end >= len(trace) or trace[end]["r"]["eoc"] != 1:
+            failures.append(f"{where}: no eoc at clock {end}")
+            continue
+        code = trace[end]["r"]["code"]
+        outcomes = [outcome for outcome, clean in frame.clean_frames().items() if clean.code == code]
+        if not outcomes:
+            failures.append(f"{where}: code {code} is the code of no clean outcome")
+            continue
+
+        # Comparison 7 has no DAC group, and a timeout leaves the DAC unread
+        if outcomes[0] == TIMEOUT or frame.step == STEPS:
+            continue
+        clean = frame.clean_frames()[outcomes[0]]
+        edge = trace[frame.start + TRACK_CLOCKS + frame.step - 1]["f"]
+        want = (clean.sp[frame.step], clean.sn[frame.step])
+        if (edge["sp"], edge["sn"]) != want:
+            failures.append(f"{where}: code {code} records a decision, but sp sn are "
+                            f"{edge['sp']} {edge['sn']} after the edge, not {want[0]} {want[1]}")
+    return failures
+
+
 def build(seed=SEED, random_frames=RANDOM_FRAMES):
     stimulus = Stimulus(seed)
 
@@ -134,6 +198,14 @@ def build(seed=SEED, random_frames=RANDOM_FRAMES):
             stimulus.frames("dp equal to dn", [timeout_plan(stimulus, step, pins)])
         for pins in DEADLINE_PINS:
             stimulus.frames("md", [timeout_plan(stimulus, step, pins)])
+
+    # Sample each combination of dp, dn and md at each comparison
+    print("stimulus: every combination of dp, dn and md at each comparison", file=sys.stderr)
+    for step in range(1, STEPS + 1):
+        for pins in COMBINATIONS:
+            plan = timeout_plan(stimulus, step, pins)
+            stimulus.directed.append((plan, step))
+            stimulus.frames("combinations", [plan])
 
     # Change the trim at each clock of a frame, low bits first from 15 to 16
     print("stimulus: trim changes in mid-frame", file=sys.stderr)
@@ -248,8 +320,15 @@ def main():
         edge_name = "rising" if edge == "r" else "falling"
         print(f"seq_bench: clock {clock} after the {edge_name} edge ({stimulus.clocks[clock].case}): "
               f"{name} is {got}, the model gives {want}", file=sys.stderr)
+
+    # Check that every combination gives a clean outcome
+    directed = directed_frames(stimulus)
+    failures = unclean(directed, trace)
+    print(f"seq_bench: combinations: {len(directed)} frames, {len(failures)} not clean", file=sys.stderr)
+    for failure in failures[:10]:
+        print(f"seq_bench: {failure}", file=sys.stderr)
     print(f"seq_bench: {time.monotonic() - start:.1f} s", file=sys.stderr)
-    print(f"failures = {len(mismatches)}")
+    print(f"failures = {len(mismatches) + len(failures)}")
     return 0
 
 

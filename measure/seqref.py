@@ -24,9 +24,7 @@ class Frame:
 
 def outcome_from_pins(dp, dn, md):
     """Comparator outcome as the sequencer reads dp, dn and md at its sampling edge."""
-    for name, value in (("dp", dp), ("dn", dn), ("md", md)):
-        if value not in (0, 1, True, False):
-            raise ValueError(f"{name} must be 0 or 1, not {value!r}")
+    _check_pins(dp, dn, md)
     if md or dp == dn:
         return TIMEOUT
     return POSITIVE if dp else NEGATIVE
@@ -36,15 +34,26 @@ def _set(state, bit, high):
     return state | (1 << bit) if high else state & ~(1 << bit)
 
 
-def switch(state_p, state_n, step, decision):
-    """DAC states after decision step (1 to 7) with value decision (0 or 1)."""
+def _check_pins(dp, dn, md):
+    for name, value in (("dp", dp), ("dn", dn), ("md", md)):
+        if value not in (0, 1, True, False):
+            raise ValueError(f"{name} must be 0 or 1, not {value!r}")
+
+
+def sample(state_p, state_n, step, dp, dn):
+    """DAC states after comparison step (1 to 7) samples dp and dn into its group."""
     if step <= 6:
-        state_p = _set(state_p, 6 - step, decision)
-        state_n = _set(state_n, 6 - step, not decision)
+        state_p = _set(state_p, 6 - step, dp)
+        state_n = _set(state_n, 6 - step, dn)
     if step <= 5:
         state_p = _set(state_p, 5 - step, False)
         state_n = _set(state_n, 5 - step, False)
     return state_p, state_n
+
+
+def switch(state_p, state_n, step, decision):
+    """DAC states after decision step (1 to 7) with value decision (0 or 1)."""
+    return sample(state_p, state_n, step, bool(decision), not decision)
 
 
 def convert(outcomes):
@@ -147,18 +156,28 @@ class Sequencer:
     edge, and fall() at the following falling edge with dp, dn and md. Each
     returns the outputs after that edge. position is the clock of the frame
     (1 to 10) after the last rising edge, or 0 while idle.
+
+    Comparison k samples dp and dn into its DAC group's controls (comparison 7
+    into two registers of its own) and md into one register at the falling
+    edge, and the outcome is read from those registers at the next rising edge.
     """
 
     def __init__(self):
         self.synchroniser = [0] * SYNC_STAGES
         self.position = 0
         self.outcomes = []
+        self.sampled = (0, 0, 0)
+        self.running = self.md_held = 0
         self.trk = self.cmp_en = self.den = self.eoc = 0
         self.tq = self.sp = self.sn = self.code = 0
 
     @property
     def enabled(self):
         return self.synchroniser[-1]
+
+    @property
+    def timed_out(self):
+        return TIMEOUT in self.outcomes
 
     def outputs(self):
         return {name: getattr(self, name) for name in OUTPUTS}
@@ -168,16 +187,26 @@ class Sequencer:
             raise ValueError(f"en must be 0 or 1, not {en!r}")
         if not 0 <= trim < 32:
             raise ValueError(f"trim code must be 0 to 31, not {trim!r}")
+        position = self.position
+        step = position - TRACK_CLOCKS
+
+        # Forget the last frame while tracking
+        if position <= TRACK_CLOCKS:
+            self.outcomes = []
+
+        # Read the comparison sampled at the last falling edge
+        if 1 <= step <= STEPS and not self.timed_out:
+            self.outcomes.append(outcome_from_pins(*self.sampled))
 
         # Load the code at the end of clock 10, clear it while idle
-        self.eoc = int(self.position == FRAME_CLOCKS)
+        self.eoc = int(position == FRAME_CLOCKS)
         if self.eoc:
             self.code = convert(self.outcomes).code
-        elif self.position == 0:
+        elif position == 0:
             self.code = 0
 
         # Take enable and trim at a frame boundary only
-        if self.position in (0, FRAME_CLOCKS):
+        if position in (0, FRAME_CLOCKS):
             self.den = self.enabled
             self.tq = trim
             self.position = 1 if self.enabled else 0
@@ -190,29 +219,31 @@ class Sequencer:
     def fall(self, dp, dn, md):
         position = self.position
         step = position - TRACK_CLOCKS
+        sampling = 1 <= step <= STEPS and not self.timed_out
 
-        # Forget the last frame while tracking
-        if 1 <= position <= TRACK_CLOCKS:
-            self.outcomes = []
-
-        # Sample at the end of clock 3
-        if position == TRACK_CLOCKS:
-            self.trk = 0
-            self.cmp_en = 1
-
-        # Decide, or stop at a timeout
-        timed_out = TIMEOUT in self.outcomes
-        if 1 <= step <= STEPS and not timed_out:
-            outcome = outcome_from_pins(dp, dn, md)
-            self.outcomes.append(outcome)
-            if outcome == TIMEOUT:
-                self.cmp_en = 0
-            else:
-                self.sp, self.sn = switch(self.sp, self.sn, step, outcome == POSITIVE)
+        # Sample the comparison into its DAC group and the md register
+        if sampling:
+            _check_pins(dp, dn, md)
+            self.sampled = (int(dp), int(dn), int(md))
+            self.sp, self.sn = sample(self.sp, self.sn, step, dp, dn)
+        if position <= TRACK_CLOCKS:
+            self.md_held = 0
+        elif sampling:
+            self.md_held = int(md)
 
         # Track again after b7, or stay open while idle
         if position in (0, FRAME_CLOCKS):
             self.trk = self.enabled
-            self.cmp_en = 0
+            self.running = 0
             self.sp = self.sn = TRACK_STATE
+        # Sample the top plates at the end of clock 3
+        elif position == TRACK_CLOCKS:
+            self.trk = 0
+            self.running = 1
+        # Stop the comparator clock once a timeout has been read
+        elif self.timed_out:
+            self.running = 0
+
+        # md stops the comparator clock at once
+        self.cmp_en = int(self.running and not self.md_held)
         return self.outputs()

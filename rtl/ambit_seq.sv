@@ -23,12 +23,14 @@ module ambit_seq (
     logic       en_meta, en_sync;
     logic [9:0] frame;
     logic       idle, boundary, tracking, hold_edge;
+    logic [7:1] comparing;
+    logic       sampling;
+    logic       dp_last, dn_last, md_held;
+    logic       running;
+    logic       decision_p, decision_n, timeout_seen;
     logic [6:0] bits, bits_next;
     logic       lsb, lsb_next;
     logic       timed_out, timed_out_next;
-    logic       timeout_now;
-    logic       trk_next, cmp_en_next;
-    logic [5:0] sp_next, sn_next;
 
     // Synchronise enable
     always_ff @(posedge clk) begin
@@ -44,6 +46,10 @@ module ambit_seq (
     assign tracking  = idle | |frame[2:0];
     assign hold_edge = frame[2];
 
+    // Comparison k is made in clock 3 + k
+    assign comparing = frame[9:3];
+    assign sampling  = |comparing & ~timed_out;
+
     // Restart from clock 1 alone at the end of a frame, which also clears any
     // second bit that power-up or an upset has left in the ring.
     always_ff @(posedge clk)
@@ -56,28 +62,83 @@ module ambit_seq (
             tq  <= t;
         end
 
-    // Register code and end of conversion
-    // The code clears one clock after the last eoc once en is low, so that
-    // it is never left unknown after power-up.
-    always_ff @(posedge clk) begin
-        eoc <= frame[9];
-        if (frame[9])
-            code <= {bits, lsb};
-        else if (idle)
-            code <= '0;
+    // Sample the decision into the DAC controls on the falling edge
+    // dp, dn and md each reach exactly one flip-flop at a sampling edge, so a
+    // decision caught between levels is read one way only. dp and dn both low
+    // at a timeout leave both sides of the group on vref, with no step.
+    always_ff @(negedge clk) begin
+        for (int k = 1; k <= 6; k++)
+            if (comparing[k] && !timed_out) begin
+                sp[6 - k] <= dp;
+                sn[6 - k] <= dn;
+                if (k <= 5) begin
+                    sp[5 - k] <= 1'b0;
+                    sn[5 - k] <= 1'b0;
+                end
+            end
+
+        // Open the switches while idle, track again after b7
+        if (boundary) begin
+            sp <= TRACK_STATE;
+            sn <= TRACK_STATE;
+        end
     end
 
-    // Decide and switch on the falling edge
-    assign timeout_now = md | (dp ~^ dn);
+    // Sample the last comparison, which has no DAC group
+    always_ff @(negedge clk)
+        if (comparing[7] && !timed_out) begin
+            dp_last <= dp;
+            dn_last <= dn;
+        end
 
+    // Sample md in every comparison, clear it while tracking
+    always_ff @(negedge clk)
+        if (tracking)
+            md_held <= 1'b0;
+        else if (sampling)
+            md_held <= md;
+
+    // Sample top plates and start the comparator clock at the end of clock 3
+    // Tracking restarts at the falling edge of clock 10, right after b7
+    // is sampled, which gives the sampler 30 ns instead of 25 ns. The
+    // boosted sampler gates float while trk is high, so the switches
+    // idle open and the first frame sets the boost up afresh.
+    always_ff @(negedge clk)
+        if (boundary) begin
+            trk     <= en_sync;
+            running <= 1'b0;
+        end else if (hold_edge) begin
+            trk     <= 1'b0;
+            running <= 1'b1;
+        end else if (timed_out) begin
+            running <= 1'b0;
+        end
+
+    // Gate the comparator clock off after a timeout
+    // md stops it before the next comparison. dp equal to dn is seen only at
+    // the next rising edge, so it stops the comparison after that, and the
+    // extra comparison is never sampled. Both inputs are falling-edge flops,
+    // and the clock gate latches cmp_en while clk is low.
+    assign cmp_en = running & ~md_held;
+
+    // Read the comparison just made from its sampling flops
+    always_comb begin
+        decision_p = dp_last;
+        decision_n = dn_last;
+        for (int k = 1; k <= 6; k++)
+            if (comparing[k]) begin
+                decision_p = sp[6 - k];
+                decision_n = sn[6 - k];
+            end
+    end
+
+    assign timeout_seen = md_held | (decision_p ~^ decision_n);
+
+    // Assemble the code on the rising edge after each comparison
     always_comb begin
         bits_next      = bits;
         lsb_next       = lsb;
         timed_out_next = timed_out;
-        trk_next       = trk;
-        cmp_en_next    = cmp_en;
-        sp_next        = sp;
-        sn_next        = sn;
 
         // Clear decisions while tracking
         if (tracking) begin
@@ -86,58 +147,37 @@ module ambit_seq (
             timed_out_next = 1'b0;
         end
 
-        // Sample top plates, enable comparator clock
-        if (hold_edge) begin
-            trk_next    = 1'b0;
-            cmp_en_next = 1'b1;
-        end
-
-        // Sample comparison k in clock 3 + k
-        for (int k = 1; k <= 7; k++) begin
-            if (frame[k + 2] && !timed_out) begin
-                if (timeout_now) begin
+        for (int k = 1; k <= 7; k++)
+            if (comparing[k] && !timed_out) begin
+                if (timeout_seen) begin
                     for (int j = 0; j < 7; j++)
                         if (j < 7 - k)
                             bits_next[j] = 1'b1;
                     bits_next[7 - k] = 1'b0;
                     lsb_next         = 1'b1;
                     timed_out_next   = 1'b1;
-                    cmp_en_next      = 1'b0;
                 end else begin
-                    bits_next[7 - k] = dp;
-                    if (k <= 6) begin
-                        sp_next[6 - k] = dp;
-                        sn_next[6 - k] = ~dp;
-                    end
-                    if (k <= 5) begin
-                        sp_next[5 - k] = 1'b0;
-                        sn_next[5 - k] = 1'b0;
-                    end
+                    bits_next[7 - k] = decision_p;
                 end
             end
-        end
-
-        // Return to tracking after b7, and open the switches while idle
-        // Tracking restarts at the falling edge of clock 10, right after b7
-        // is sampled, which gives the sampler 30 ns instead of 25 ns. The
-        // boosted sampler gates float while trk is high, so the switches
-        // idle open and the first frame sets the boost up afresh.
-        if (boundary) begin
-            trk_next    = en_sync;
-            cmp_en_next = 1'b0;
-            sp_next     = TRACK_STATE;
-            sn_next     = TRACK_STATE;
-        end
     end
 
-    always_ff @(negedge clk) begin
+    always_ff @(posedge clk) begin
         bits      <= bits_next;
         lsb       <= lsb_next;
         timed_out <= timed_out_next;
-        trk       <= trk_next;
-        cmp_en    <= cmp_en_next;
-        sp        <= sp_next;
-        sn        <= sn_next;
+    end
+
+    // Register code and end of conversion
+    // b7 is assembled at the same edge that loads the code. The code clears
+    // one clock after the last eoc once en is low, so that it is never left
+    // unknown after power-up.
+    always_ff @(posedge clk) begin
+        eoc <= frame[9];
+        if (frame[9])
+            code <= {bits_next, lsb_next};
+        else if (idle)
+            code <= '0;
     end
 
 endmodule

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import seq_bench  # noqa: E402
 import seq_reset  # noqa: E402
 import seq_trace  # noqa: E402
-from measure.seqref import OUTPUTS, RESET_CLOCKS, STEPS, TIMEOUT, convert  # noqa: E402
+from measure.seqref import OUTPUTS, POSITIVE, RESET_CLOCKS, STEPS, TIMEOUT, convert  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -165,3 +165,72 @@ def test_failed_tool_fails(tmp_path):
         seq_trace.run([str(tmp_path / "no_simulator")], tmp_path / "log")
     with pytest.raises(seq_trace.TraceError, match="exited with 3"):
         seq_trace.run([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path / "log")
+
+
+def copy_samples(samples):
+    return [{edge: dict(outputs) for edge, outputs in sample.items()} for sample in samples]
+
+
+def test_every_combination_is_sampled_at_every_comparison(stimulus):
+    print("checking the directed combinations")
+    directed = seq_bench.directed_frames(stimulus)
+    combinations = Counter((frame.step, frame.plan[frame.step - 1]) for frame in directed)
+    assert combinations == {
+        (step, pins): 1 for step in range(1, STEPS + 1) for pins in seq_bench.COMBINATIONS
+    }
+
+
+def test_model_trace_is_clean(stimulus):
+    print("checking the model's own directed frames")
+    assert seq_bench.unclean(seq_bench.directed_frames(stimulus), stimulus.expected) == []
+
+
+def directed_frame(stimulus, step, pins):
+    return next(
+        frame for frame in seq_bench.directed_frames(stimulus)
+        if frame.step == step and frame.plan[frame.step - 1] == pins
+    )
+
+
+def test_code_of_no_clean_outcome_is_caught(stimulus):
+    print("checking a code that mixes two outcomes")
+    frame = directed_frame(stimulus, 3, (1, 0, 1))
+    samples = copy_samples(stimulus.expected)
+    end = frame.start + seq_bench.FRAME_CLOCKS
+    clean = frame.clean_frames()
+    assert samples[end]["r"]["code"] == clean[TIMEOUT].code
+
+    # Decided high at comparison 3 with the LSB of a timeout
+    samples[end]["r"]["code"] = clean[POSITIVE].code | 1
+    failures = seq_bench.unclean(seq_bench.directed_frames(stimulus), samples)
+    assert len(failures) == 1 and "comparison 3 with dp dn md 101" in failures[0]
+    assert "no clean outcome" in failures[0]
+
+
+def test_dac_against_a_recorded_decision_is_caught(stimulus):
+    print("checking DAC controls that differ from the recorded decision")
+    samples = copy_samples(stimulus.expected)
+    frame = directed_frame(stimulus, 2, (0, 1, 0))
+    edge = samples[frame.start + 2 + frame.step]["f"]
+    edge["sp"], edge["sn"] = edge["sn"], edge["sp"]
+    failures = seq_bench.unclean(seq_bench.directed_frames(stimulus), samples)
+    assert len(failures) == 1 and "comparison 2 with dp dn md 010" in failures[0]
+    assert "records a decision" in failures[0]
+
+
+def test_dac_after_a_timeout_is_not_judged(stimulus):
+    print("checking DAC controls after a timeout")
+    samples = copy_samples(stimulus.expected)
+    frame = directed_frame(stimulus, 2, (1, 0, 1))
+    edge = samples[frame.start + 2 + frame.step]["f"]
+    edge["sp"], edge["sn"] = edge["sn"], edge["sp"]
+    assert seq_bench.unclean(seq_bench.directed_frames(stimulus), samples) == []
+
+
+def test_missing_eoc_is_caught(stimulus):
+    print("checking a directed frame without eoc")
+    samples = copy_samples(stimulus.expected)
+    frame = directed_frame(stimulus, 7, (0, 0, 0))
+    samples[frame.start + seq_bench.FRAME_CLOCKS]["r"]["eoc"] = 0
+    failures = seq_bench.unclean(seq_bench.directed_frames(stimulus), samples)
+    assert len(failures) == 1 and "no eoc" in failures[0]

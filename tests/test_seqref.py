@@ -8,12 +8,14 @@ from measure.seqref import (
     POSITIVE,
     RESET_CLOCKS,
     TIMEOUT,
+    TRACK_CLOCKS,
     TRACK_STATE,
     Sequencer,
     convert,
     dac_shift,
     ideal_outcomes,
     outcome_from_pins,
+    sample,
 )
 from measure.transfer import LSB8, ideal_code
 
@@ -146,21 +148,65 @@ def test_timeout_ends_the_comparisons():
     assert high_samples(samples[:24], "cmp_en") == list(range(9, 15))
     assert samples[-2]["code"] == 159
     frame = convert([POSITIVE, NEGATIVE, TIMEOUT])
-    frozen = {(sample["sp"], sample["sn"]) for sample in samples[13:22]}
-    assert frozen == {(frame.sp[2], frame.sn[2])}
+    assert {(sample["sp"], sample["sn"]) for sample in samples[13:15]} == {(frame.sp[2], frame.sn[2])}
+
+    # Group 3 samples dp and dn both low, and group 4 still goes to vref
+    frozen = {(sample["sp"], sample["sn"]) for sample in samples[15:22]}
+    assert frozen == {(0b100011, 0b010011)}
+    assert dac_shift(0b100011, 0b010011) == dac_shift(frame.sp[2], frame.sn[2])
 
 
-def test_dp_equal_to_dn_times_out():
+def run_comparison(step, pins, before=NEGATIVE):
+    """Sequencer and the outputs after comparison step samples pins, earlier ones before."""
+    sequencer = Sequencer()
+    while True:
+        sequencer.rise(1, 14)
+        if sequencer.position == TRACK_CLOCKS + step:
+            return sequencer, sequencer.fall(*pins)
+        sequencer.fall(*PINS[before])
+
+
+def test_dp_equal_to_dn_times_out_at_the_next_rising_edge():
     print("checking dp equal to dn")
     for pins in ((0, 0, 0), (1, 1, 0)):
-        sequencer = Sequencer()
-        for _ in range(6):
-            sequencer.rise(1, 14)
-            sequencer.fall(1, 0, 0)
+        sequencer, after = run_comparison(2, pins, before=POSITIVE)
+        assert after["cmp_en"] == 1
+        assert sequencer.outcomes == [POSITIVE]
         sequencer.rise(1, 14)
-        assert sequencer.position == 5
-        assert sequencer.fall(*pins)["cmp_en"] == 0
         assert sequencer.outcomes == [POSITIVE, TIMEOUT]
+        assert sequencer.fall(1, 0, 0)["cmp_en"] == 0
+        assert sequencer.outcomes == [POSITIVE, TIMEOUT]
+
+
+def test_md_stops_the_comparator_clock_at_once():
+    print("checking md")
+    for pins in ((0, 0, 1), (1, 0, 1), (0, 1, 1), (1, 1, 1)):
+        sequencer, after = run_comparison(4, pins)
+        assert after["cmp_en"] == 0
+        sequencer.rise(1, 14)
+        assert sequencer.outcomes == [NEGATIVE] * 3 + [TIMEOUT]
+
+
+def test_dac_follows_the_sampled_pins():
+    print("checking the DAC controls against every combination of pins")
+    before = convert([NEGATIVE] * 7)
+    for dp in (0, 1):
+        for dn in (0, 1):
+            for md in (0, 1):
+                _, after = run_comparison(3, (dp, dn, md))
+                want_p, want_n = sample(before.sp[2], before.sn[2], 3, dp, dn)
+                assert (after["sp"], after["sn"]) == (want_p, want_n)
+                assert (after["sp"] >> 3 & 1, after["sn"] >> 3 & 1) == (dp, dn)
+                assert (after["sp"] >> 2 & 1, after["sn"] >> 2 & 1) == (0, 0)
+
+
+def test_last_comparison_moves_no_group():
+    print("checking comparison 7")
+    sequencer, after = run_comparison(6, (1, 0, 0))
+    sequencer.rise(1, 14)
+    last = sequencer.fall(0, 1, 0)
+    assert (last["sp"], last["sn"]) == (TRACK_STATE, TRACK_STATE)
+    assert sequencer.rise(1, 14)["code"] == convert([NEGATIVE] * 5 + [POSITIVE, NEGATIVE]).code
 
 
 def test_en_falling_finishes_the_frame():

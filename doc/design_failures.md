@@ -28,6 +28,17 @@ en was low, so the kick capacitors' charge leaked away: at ff_hot gp rose from
 sampled through the NMOS alone. trk is now low while idle, with both gates
 driven, and the first frame sets the boost up afresh.
 
+**One decision read by several flip-flops.** dp reached the D inputs of the
+code bits and of both DAC groups' controls, and md those of the timeout flag,
+the LSB and the comparator clock gate, all at one falling edge. A decision
+caught between levels could then switch the DAC one way and enter the code the
+other, which puts the code out by that comparison's weight. The DAC-control
+flip-flops of group k now sample dp and dn themselves in comparison k, two
+flip-flops of their own sample comparison 7, and md has one flip-flop. The code
+is assembled from those registers at the next rising edge. seq_samplers counts
+the flip-flops that sample each pin in the synthesised gates, and it counted
+14 on the earlier RTL.
+
 ## Sampler and DAC
 
 **Plain gate misses the Ron spread at tt.** With half-size dummies, a low-Vt
