@@ -19,8 +19,8 @@
 
 * decision needed at the sequencer's pins, slow Liberty corner
 .param budget_latency = 0.76e-9
-.param budget_flop_setup = 0.36e-9
-.param budget_input_path = 0.70e-9
+.param budget_flop_setup = 0.37e-9
+.param budget_input_path = 0.64e-9
 .param budget_need = {budget_fall + budget_latency - budget_flop_setup - budget_input_path}
 
 * time the detector's hold latch has to resolve

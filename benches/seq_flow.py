@@ -12,14 +12,22 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import budget  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
+BUDGET = ROOT / "benches" / "budget.inc"
 REPORT = ROOT / "flow" / "report.tcl"
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 ROUTE_DRC = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+)\.")
 ANTENNA = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.")
 POWER_TOTAL = re.compile(r"^Total((?:\s+\S+){4})", re.MULTILINE)
+PATH_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(?:[v^]\s+)?(.*?)\s*$")
+CLOCK_EDGE = re.compile(r"clock \S+ \((rise|fall) edge\)")
+TIME_LINE = re.compile(r"^\s+(-?\d+\.\d+)\s+(data arrival time|data required time)\s*$")
 
 
 class FlowError(Exception):
@@ -73,6 +81,88 @@ def worst(values):
         raise FlowError("no corner to compare")
     corner = min(values, key=values.get)
     return values[corner], corner
+
+
+def section(text, name):
+    """The lines between "NAME begin" and "NAME end" of a report."""
+    begin, end = f"{name} begin", f"{name} end"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise FlowError(f"no single {name} section in the timing report")
+    return text.split(begin, 1)[1].split(end, 1)[0]
+
+
+def paths(text):
+    """Each full_clock_expanded path of a report as its endpoint and timed lines.
+
+    A path's lines are (delay, time, description) in order, and its arrival
+    and required times are taken from their own lines.
+    """
+    found = []
+    for block in re.split(r"^Startpoint: ", text, flags=re.MULTILINE)[1:]:
+        endpoint = re.search(r"^Endpoint: (\S+)", block, re.MULTILINE)
+        if not endpoint or "Path Type: max" not in block:
+            raise FlowError(f"unreadable path from {block.split()[0]}")
+        lines, times = [], {}
+        for line in block.splitlines():
+            timed = TIME_LINE.match(line)
+            if timed:
+                times.setdefault(timed.group(2), number(timed.group(1), timed.group(2)))
+                continue
+            step = PATH_LINE.match(line)
+            if step:
+                lines.append((number(step.group(1), "delay"), number(step.group(2), "time"), step.group(3)))
+        if len(times) != 2:
+            raise FlowError(f"the path to {endpoint.group(1)} lacks its arrival or required time")
+        found.append({"endpoint": endpoint.group(1), "lines": lines, **times})
+    if not found:
+        raise FlowError("no path in the report section")
+    return found
+
+
+def one_line(path, predicate, what):
+    """The single line of a path that predicate picks."""
+    picked = [line for line in path["lines"] if predicate(line[2])]
+    if len(picked) != 1:
+        raise FlowError(f"the path to {path['endpoint']} has {len(picked)} {what} lines")
+    return picked[0]
+
+
+def edges(path):
+    """Launch and capture clock edges of a path, as (delay, time, description)."""
+    found = [line for line in path["lines"] if CLOCK_EDGE.fullmatch(line[2])]
+    if len(found) != 2:
+        raise FlowError(f"the path to {path['endpoint']} has {len(found)} clock edges, not two")
+    return found
+
+
+def decision_timing(text):
+    """Capture latency, setup and input path of the worst path to each flip-flop from dp, dn and md.
+
+    Returns the least latency, the largest setup time and the largest input
+    path in ns, and the latest input delay that every path would meet.
+    """
+    latencies, setups, inputs, allowed = [], [], [], []
+    for path in paths(section(text, "decision paths")):
+        external = one_line(path, lambda text: text == "input external delay", "input delay")[1]
+        capture = edges(path)[1][1]
+        clock_pin = one_line(path, lambda text: "/CLK (" in text, "clock pin")[1]
+        setup = -one_line(path, lambda text: text == "library setup time", "setup")[0]
+        latencies.append(clock_pin - capture)
+        setups.append(setup)
+        inputs.append(path["data arrival time"] - external)
+        allowed.append(external + path["data required time"] - path["data arrival time"])
+    return min(latencies), max(setups), max(inputs), min(allowed)
+
+
+def control_leave(text, fall):
+    """Latest time after the falling edge at which a DAC control output moves, in ns."""
+    leaves = []
+    for path in paths(section(text, "control paths")):
+        launch = edges(path)[0][1]
+        if abs(launch - fall) > 1e-6:
+            raise FlowError(f"the path to {path['endpoint']} starts at {launch} ns, not at the falling edge")
+        leaves.append(path["data arrival time"] - fall)
+    return max(leaves)
 
 
 def route_violations(route_log, drc_report):
@@ -136,7 +226,7 @@ def run_flow(work):
 def report(work, results, liberty, name):
     """Run report.tcl at one Liberty corner; its output is also left in report_NAME.log."""
     environment = dict(os.environ, SEQ_FLOW_RESULTS=str(results), SEQ_FLOW_LIBERTY=liberty,
-                       SEQ_FLOW_SDC=str(SDC))
+                       SEQ_FLOW_SDC=str(SDC), AMBIT_BUDGET=str(BUDGET))
     result = subprocess.run(["openroad", "-no_init", "-exit", str(REPORT)], cwd=work,
                             env=environment, capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -181,15 +271,27 @@ def main():
         results = Path(flow["RESULTS_DIR"])
 
         # Time each corner alone
-        setup, hold = {}, {}
+        try:
+            fall = budget.get(budget.read(BUDGET), "budget_fall") * 1e9
+        except budget.BudgetError as error:
+            raise FlowError(str(error)) from None
+        setup, hold, need, leave = {}, {}, {}, {}
         for corner in corners:
             libraries = flow[f"{corner.upper()}_LIB_FILES"].split()
             if len(libraries) != 1:
                 raise FlowError(f"corner {corner} has {len(libraries)} Liberty files, expected one")
             log(f"timing the {corner} corner ({Path(libraries[0]).name})")
-            setup[corner], hold[corner] = slacks(report(work, results, libraries[0], corner))
+            text = report(work, results, libraries[0], corner)
+            setup[corner], hold[corner] = slacks(text)
+            latency, flop_setup, input_path, need[corner] = decision_timing(text)
+            leave[corner] = control_leave(text, fall)
             print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
             print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+            print(f"decision_latency_{corner}_ns = {latency:.3f}")
+            print(f"decision_setup_{corner}_ns = {flop_setup:.3f}")
+            print(f"decision_input_path_{corner}_ns = {input_path:.3f}")
+            print(f"decision_need_{corner}_ns = {need[corner]:.3f}")
+            print(f"control_leave_{corner}_ns = {leave[corner]:.3f}")
 
         # Power at the typical corner
         typical = flow["LIB_FILES"].split()
@@ -209,13 +311,18 @@ def main():
         # Take the worse corner
         setup_ns, setup_corner = worst(setup)
         hold_ns, hold_corner = worst(hold)
+        need_ns, need_corner = worst(need)
+        leave_ns, leave_corner = worst({corner: -value for corner, value in leave.items()})
     except FlowError as error:
         log(str(error))
         return 1
 
-    log(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
+    log(f"worst setup at {setup_corner}, worst hold at {hold_corner}, earliest decision "
+        f"needed at {need_corner}, latest DAC control at {leave_corner}")
     print(f"setup_slack_ns = {setup_ns:.4f}")
     print(f"hold_slack_ns = {hold_ns:.4f}")
+    print(f"decision_need_ns = {need_ns:.3f}")
+    print(f"control_leave_ns = {-leave_ns:.3f}")
     print(f"route_violations = {violations}")
     print(f"power_uw = {power:.1f}")
     return 0

@@ -13,7 +13,7 @@ import seq_trace  # noqa: E402
 from seq_trace import TraceError  # noqa: E402
 from measure.samplers import DECISIONS, NetlistError, Netlist, count  # noqa: E402
 
-SOURCE = seq_trace.ROOT / "rtl" / "ambit_seq.sv"
+SOURCES = seq_trace.SOURCES
 TOP = "ambit_seq"
 SEED = 1
 CLOCKS = 20000
@@ -23,11 +23,12 @@ DECIDED = ((1, 0, 0), (0, 1, 0))
 TIMEOUTS = ((0, 0, 0), (1, 1, 0), (0, 0, 1), (1, 0, 1), (0, 1, 1), (1, 1, 1))
 
 
-def synthesise(source, top, out):
-    """Flatten source to Yosys's plain gates and D flip-flops, written as JSON in out."""
+def synthesise(sources, top, out):
+    """Flatten sources to Yosys's plain gates and D flip-flops, written as JSON in out."""
     netlist = out / f"{top}.json"
     netlist.unlink(missing_ok=True)
-    script = (f"read_slang {source}; synth -flatten -top {top}; dffunmap; opt_clean; "
+    files = " ".join(str(Path(source).resolve()) for source in sources)
+    script = (f"read_slang {files}; synth -flatten -top {top}; dffunmap; opt_clean; "
               f"stat; write_json {netlist}")
     seq_trace.run(["yosys", "-p", script], out / "yosys.log")
     return netlist
@@ -56,7 +57,7 @@ def stimulus(seed=SEED, clocks=CLOCKS):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     seq_trace.add_run_folder(parser)
-    parser.add_argument("--source", type=Path, default=SOURCE)
+    parser.add_argument("--source", type=Path, nargs="+", default=SOURCES)
     parser.add_argument("--top", default=TOP)
     parser.add_argument("--clocks", type=int, default=CLOCKS)
     args = parser.parse_args()
@@ -67,8 +68,9 @@ def main():
 
     try:
         # Synthesise and read the netlist
-        print(f"seq_samplers: synthesising {args.source.name}", file=sys.stderr)
-        netlist = Netlist.read(synthesise(args.source.resolve(), args.top, out), args.top)
+        print(f"seq_samplers: synthesising {' '.join(source.name for source in args.source)}",
+              file=sys.stderr)
+        netlist = Netlist.read(synthesise(args.source, args.top, out), args.top)
         print(f"seq_samplers: {len(netlist.gates)} gates, {len(netlist.flops)} flip-flops",
               file=sys.stderr)
 
@@ -85,8 +87,8 @@ def main():
               f"by at most {result.largest[pin]} flip-flops", file=sys.stderr)
         if pin in result.example:
             clock, edge, names = result.example[pin]
-            print(f"seq_samplers: {pin} first at its most at the {edge} of clock {clock}: "
-                  f"{' '.join(names)}", file=sys.stderr)
+            print(f"seq_samplers: {pin} read by the most flip-flops first at the {edge} of clock "
+                  f"{clock}: {' '.join(names)}", file=sys.stderr)
     print(f"seq_samplers: {time.monotonic() - start:.1f} s", file=sys.stderr)
     for pin in DECISIONS:
         print(f"{pin}_samplers = {result.largest[pin]}")

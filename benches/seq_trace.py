@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure.seqref import OUTPUT_WIDTHS, OUTPUTS  # noqa: E402
 
 TESTBENCH = ROOT / "rtl" / "ambit_seq_tb.sv"
-SOURCES = [ROOT / "rtl" / "ambit_seq.sv"]
+SOURCES = [ROOT / "rtl" / "ambit_seq.sv", ROOT / "rtl" / "ambit_seq_sampler.sv"]
 EDGES = ("r", "f")
 
 

@@ -4,8 +4,9 @@ export DESIGN_NAME = ambit_seq
 export DESIGN_NICKNAME = ambit_seq
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/ambit_seq.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/ambit_seq.sv $(DESIGN_DIR)/../rtl/ambit_seq_sampler.sv
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
+export AMBIT_BUDGET = $(abspath $(DESIGN_DIR)/../benches/budget.inc)
 
 # Repair at the slow and the fast end of the supply and temperature range
 # Slow is ss at 1.6 V and -40 C, the specification's worst case, and fast is
@@ -20,13 +21,27 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # only 0.5 ns before the falling edge that samples them.
 export ABC_AREA = 1
 
+# Keep enable flops out
+# Their setup time at the slow corner is 0.68 ns against 0.36 ns for a plain
+# flop, and synthesis maps the last comparison's samplers to them.
+export DONT_USE_CELLS = sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__edfxbp_1
+
+# Place without timing-driven buffering
+# Timing-driven placement split the load of dp and dn behind a second buffer,
+# which added about 0.27 ns to the decision path at the slow corner.
+export GPL_TIMING_DRIVEN = 0
+
 # Size the die
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5 5 65 65
+# A 70 um die left the detailed placer no room once timing-driven placement
+# was off.
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.50
 
 # Set repair margins
-export SETUP_SLACK_MARGIN = 0.05
+# Setup is repaired to a 0.2 ns margin, which leaves room for the parasitics
+# that routing adds to the decision and control paths after the last repair.
+export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.10
 export TNS_END_PERCENT = 100
 

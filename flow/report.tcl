@@ -21,6 +21,17 @@ report_checks -path_delay max -group_path_count 3 -digits 3 -fields {slew cap fa
 report_checks -path_delay max -to [all_outputs] -group_path_count 40 -format end -digits 3
 report_checks -path_delay min -digits 3
 
+# Report the worst decision path to each sampling flip-flop and each DAC
+# control output, with the clock tree expanded
+puts "decision paths begin"
+report_checks -path_delay max -from [get_ports {dp dn md}] -endpoint_path_count 1 \
+    -group_path_count 100 -format full_clock_expanded -digits 3
+puts "decision paths end"
+puts "control paths begin"
+report_checks -path_delay max -to [get_ports {sp[*] sn[*] trk cmp_en}] -endpoint_path_count 1 \
+    -group_path_count 100 -format full_clock_expanded -digits 3
+puts "control paths end"
+
 # Report power at this corner
 # Every net switches 0.2 times a clock, the rate of the frame ring and about
 # that of the code and DAC registers. dp and dn each pulse in most of the

@@ -8,7 +8,7 @@ BUILD     := ../build/rtl
 OBJ_DIR   := $(BUILD)/ambit_seq_obj
 LIBRARY   := $(BUILD)/ambit_seq.so
 TOP       := ambit_seq_cosim
-SOURCES   := ambit_seq_cosim.sv ambit_seq.sv
+SOURCES   := ambit_seq_cosim.sv ambit_seq.sv ambit_seq_sampler.sv
 
 NGSPICE   ?= $(shell command -v ngspice)
 SHIM_DIR  ?= $(abspath $(dir $(NGSPICE))../share/ngspice/scripts/src)

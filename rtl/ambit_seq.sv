@@ -24,7 +24,8 @@ module ambit_seq (
     logic [9:0] frame;
     logic       idle, boundary, tracking, hold_edge;
     logic [7:1] comparing;
-    logic       sampling;
+    logic       sampling, last_sample;
+    logic [5:0] group_sample, group_clear, group_hold, group_set;
     logic       dp_last, dn_last, md_held;
     logic       running;
     logic       decision_p, decision_n, timeout_seen;
@@ -66,37 +67,66 @@ module ambit_seq (
     // dp, dn and md each reach exactly one flip-flop at a sampling edge, so a
     // decision caught between levels is read one way only. dp and dn both low
     // at a timeout leave both sides of the group on vref, with no step.
-    always_ff @(negedge clk) begin
-        for (int k = 1; k <= 6; k++)
-            if (comparing[k] && !timed_out) begin
-                sp[6 - k] <= dp;
-                sn[6 - k] <= dn;
-                if (k <= 5) begin
-                    sp[5 - k] <= 1'b0;
-                    sn[5 - k] <= 1'b0;
-                end
-            end
-
-        // Open the switches while idle, track again after b7
-        if (boundary) begin
-            sp <= TRACK_STATE;
-            sn <= TRACK_STATE;
+    // Comparison k samples group k and sends group k + 1 to vref, and the
+    // groups return to the tracking state at a frame boundary.
+    always_comb
+        for (int j = 0; j < 6; j++) begin
+            group_sample[j] = comparing[6 - j] & ~timed_out;
+            group_clear[j]  = 1'b0;
+            if (j <= 4)
+                group_clear[j] = comparing[5 - j] & ~timed_out;
+            group_hold[j] = ~(group_sample[j] | group_clear[j] | boundary);
+            group_set[j]  = boundary & TRACK_STATE[j];
         end
+
+    for (genvar j = 0; j < 6; j++) begin : groups
+        ambit_seq_sampler p_side (
+            .clk      (clk),
+            .decision (dp),
+            .sample   (group_sample[j]),
+            .hold     (group_hold[j]),
+            .set      (group_set[j]),
+            .q        (sp[j])
+        );
+        ambit_seq_sampler n_side (
+            .clk      (clk),
+            .decision (dn),
+            .sample   (group_sample[j]),
+            .hold     (group_hold[j]),
+            .set      (group_set[j]),
+            .q        (sn[j])
+        );
     end
 
     // Sample the last comparison, which has no DAC group
-    always_ff @(negedge clk)
-        if (comparing[7] && !timed_out) begin
-            dp_last <= dp;
-            dn_last <= dn;
-        end
+    assign last_sample = comparing[7] & ~timed_out;
+
+    ambit_seq_sampler p_last (
+        .clk      (clk),
+        .decision (dp),
+        .sample   (last_sample),
+        .hold     (~last_sample),
+        .set      (1'b0),
+        .q        (dp_last)
+    );
+    ambit_seq_sampler n_last (
+        .clk      (clk),
+        .decision (dn),
+        .sample   (last_sample),
+        .hold     (~last_sample),
+        .set      (1'b0),
+        .q        (dn_last)
+    );
 
     // Sample md in every comparison, clear it while tracking
-    always_ff @(negedge clk)
-        if (tracking)
-            md_held <= 1'b0;
-        else if (sampling)
-            md_held <= md;
+    ambit_seq_sampler deadline (
+        .clk      (clk),
+        .decision (md),
+        .sample   (sampling),
+        .hold     (~(sampling | tracking)),
+        .set      (1'b0),
+        .q        (md_held)
+    );
 
     // Sample top plates and start the comparator clock at the end of clock 3
     // Tracking restarts at the falling edge of clock 10, right after b7

@@ -1,9 +1,13 @@
 """Tests of the sequencer flow's report readers"""
 
 import importlib.util
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
+
+from measure import budget
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "seq_flow.py"
 spec = importlib.util.spec_from_file_location("seq_flow", SCRIPT)
@@ -128,3 +132,154 @@ def test_missing_or_garbled_power_fails(text):
     print("reading a broken power report")
     with pytest.raises(seq_flow.FlowError):
         seq_flow.total_power_uw(text)
+
+
+# Constraint file with the timing commands stubbed out
+SDC = Path(__file__).resolve().parent.parent / "flow" / "constraint.sdc"
+STUBS = """\
+foreach command {create_clock set_input_transition set_timing_derate set_input_delay
+                 set_driving_cell set_output_delay set_load} {
+    proc $command {args} "puts \\"$command \\$args\\""
+}
+proc get_ports {names} { return $names }
+source [lindex $argv 0]
+"""
+
+BUDGET = """\
+* budget with unequal terms in both orders
+.param budget_period = 10e-9
+.param budget_fall = 5e-9
+.param budget_late = 0.8e-9
+.param budget_early = 0.3e-9 $ a comment
+.param budget_need = {budget_fall + budget_late - budget_early - 0.1e-9}
+.param budget_hold = {- budget_early + budget_late}
+.param budget_control = {budget_early + 1.5e-9}
+"""
+
+
+def read_sdc(tmp_path, budget_text=None, budget_path=None):
+    """The commands that constraint.sdc gives with a budget, or its error."""
+    stubs = tmp_path / "stubs.tcl"
+    stubs.write_text(STUBS)
+    environment = dict(os.environ)
+    environment.pop("AMBIT_BUDGET", None)
+    if budget_text is not None:
+        budget_path = tmp_path / "budget.inc"
+        budget_path.write_text(budget_text)
+    if budget_path is not None:
+        environment["AMBIT_BUDGET"] = str(budget_path)
+    result = subprocess.run(["tclsh", str(stubs), str(SDC)], capture_output=True, text=True, env=environment)
+    return result.returncode, result.stdout, result.stderr
+
+
+def delay(stdout, command, kind, ports):
+    """The delay of one set_input_delay or set_output_delay line."""
+    for line in stdout.splitlines():
+        words = line.split()
+        if words[0] == command and words[2] == kind and line.endswith(ports):
+            return float(words[1])
+    raise AssertionError(f"no {command} {kind} on {ports}")
+
+
+def test_sdc_takes_the_decision_and_control_times_from_the_budget(tmp_path):
+    print("reading the constraints with a made-up budget")
+    code, stdout, stderr = read_sdc(tmp_path, BUDGET)
+    assert code == 0, stderr
+    assert delay(stdout, "set_input_delay", "-max", "{dp dn md}") == pytest.approx(5.4)
+    assert delay(stdout, "set_input_delay", "-min", "{dp dn md}") == pytest.approx(0.5)
+    assert delay(stdout, "set_output_delay", "-max", "{sp[*] sn[*] trk cmp_en}") == pytest.approx(8.2)
+    assert "-clock_fall -add_delay {dp dn md}" in stdout
+    assert "-max -clock clk -clock_fall {sp[*] sn[*] trk cmp_en}" in stdout
+
+
+def test_sdc_follows_the_project_budget(tmp_path):
+    print("reading the constraints with the project's budget")
+    values = budget.read()
+    code, stdout, stderr = read_sdc(tmp_path, budget_path=budget.PATH)
+    assert code == 0, stderr
+    assert delay(stdout, "set_input_delay", "-max", "{dp dn md}") == pytest.approx(values["budget_need"] * 1e9)
+    assert delay(stdout, "set_input_delay", "-min", "{dp dn md}") == pytest.approx(values["budget_hold"] * 1e9)
+    assert delay(stdout, "set_output_delay", "-max", "{sp[*] sn[*] trk cmp_en}") == pytest.approx(
+        10.0 - values["budget_control"] * 1e9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (BUDGET.replace(".param budget_hold", "set budget_hold"), "not a budget parameter"),
+    (BUDGET.replace("{- budget_early", "{- budget_later"), "budget_later is not defined above"),
+    (BUDGET.replace("budget_late - budget_early", "budget_late budget_early"), "cannot read the sum"),
+    (BUDGET.replace(".param budget_control", "* .param budget_control"), "has no budget_control"),
+    (BUDGET.replace("10e-9", "12e-9"), "clock differs"),
+    (BUDGET + ".param budget_fall = 5e-9\n", "defined twice"),
+])
+def test_garbled_budget_stops_the_sdc(tmp_path, text, message):
+    print(f"reading a budget that should fail with: {message}")
+    code, _, stderr = read_sdc(tmp_path, text)
+    assert code != 0 and message in stderr
+
+
+def test_missing_budget_stops_the_sdc(tmp_path):
+    print("reading the constraints without a budget")
+    code, _, stderr = read_sdc(tmp_path, budget_path=tmp_path / "none.inc")
+    assert code != 0 and "cannot read the budget" in stderr
+    code, _, stderr = read_sdc(tmp_path)
+    assert code != 0 and "AMBIT_BUDGET" in stderr
+
+
+# Decision and control paths from a routed run at the slow corner, two of each
+PATHS = (Path(__file__).resolve().parent / "cases" / "seq_flow_paths.log").read_text()
+
+
+def reverse_paths(text):
+    """The same report with the paths of each section in the other order."""
+    for name in ("decision paths", "control paths"):
+        body = text.split(f"{name} begin\n", 1)[1].split(f"{name} end", 1)[0]
+        blocks = ["Startpoint: " + block for block in body.split("Startpoint: ")[1:]]
+        text = text.replace(body, "".join(reversed(blocks)))
+    return text
+
+
+@pytest.mark.parametrize("text", [PATHS, reverse_paths(PATHS)])
+def test_decision_timing_takes_the_worst_of_each(text):
+    print("reading the decision paths in both orders")
+    latency, setup, input_path, need = seq_flow.decision_timing(text)
+    assert latency == pytest.approx(5.786 - 5.000)
+    assert setup == pytest.approx(0.679)
+    assert input_path == pytest.approx(5.557 - 4.700)
+    assert need == pytest.approx(4.700 + 5.425 - 5.557)
+
+
+@pytest.mark.parametrize("text", [PATHS, reverse_paths(PATHS)])
+def test_control_leave_takes_the_latest(text):
+    print("reading the control paths in both orders")
+    assert seq_flow.control_leave(text, 5.0) == pytest.approx(2.206)
+
+
+def test_control_launched_off_the_falling_edge_fails():
+    print("reading control paths against a wrong falling edge")
+    with pytest.raises(seq_flow.FlowError, match="not at the falling edge"):
+        seq_flow.control_leave(PATHS, 0.0)
+
+
+@pytest.mark.parametrize("text", [
+    PATHS.replace("decision paths begin", "decision begin"),
+    PATHS.replace("control paths end", ""),
+    PATHS.replace("library setup time", "setup"),
+    PATHS.replace("input external delay", "external delay"),
+    PATHS.replace("  data arrival time", "  arrival"),
+    PATHS.replace("Path Type: max", "Path Type: min"),
+    PATHS.replace("clock clk' (rise edge)", "clock clk'"),
+])
+def test_missing_or_garbled_paths_fail(text):
+    print("reading broken decision or control paths")
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.decision_timing(text)
+        seq_flow.control_leave(text, 5.0)
+
+
+def test_empty_sections_fail():
+    print("reading empty path sections")
+    text = "decision paths begin\ndecision paths end\ncontrol paths begin\ncontrol paths end\n"
+    with pytest.raises(seq_flow.FlowError, match="no path"):
+        seq_flow.decision_timing(text)
+    with pytest.raises(seq_flow.FlowError, match="no path"):
+        seq_flow.control_leave(text, 5.0)

@@ -15,7 +15,7 @@ CASES = Path(__file__).parent / "cases"
 
 def netlist(tmp_path, name):
     print(f"synthesising {name}")
-    path = seq_samplers.synthesise((CASES / f"{name}.sv").resolve(), name, tmp_path)
+    path = seq_samplers.synthesise([CASES / f"{name}.sv"], name, tmp_path)
     return Netlist.read(path, name)
 
 
@@ -92,7 +92,7 @@ def test_missing_port_fails(tmp_path):
     source = tmp_path / "no_md.sv"
     source.write_text("module no_md (input logic clk, en, dp, dn, output logic q);\n"
                       "    always_ff @(negedge clk) q <= dp ^ dn;\nendmodule\n")
-    path = seq_samplers.synthesise(source, "no_md", tmp_path)
+    path = seq_samplers.synthesise([source], "no_md", tmp_path)
     with pytest.raises(NetlistError, match="lacks the ports md"):
         Netlist.read(path, "no_md")
 
@@ -102,7 +102,7 @@ def test_failed_synthesis_fails(tmp_path):
     source = tmp_path / "broken.sv"
     source.write_text("module broken (input logic clk;\nendmodule\n")
     with pytest.raises(seq_samplers.TraceError):
-        seq_samplers.synthesise(source, "broken", tmp_path)
+        seq_samplers.synthesise([source], "broken", tmp_path)
 
 
 def test_stimulus_is_repeatable():
