@@ -45,4 +45,11 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.10
 export TNS_END_PERCENT = 100
 
+# Attempts not kept
+# Each was a routed run timed at the slow corner. Unbuffered decision inputs
+# left 0.34 ns of setup slack, but they load the detector with seven gates
+# and their wire. The decision and control ports on one die edge lost 0.05 ns,
+# and sizing free of the cell footprint 0.01 to 0.02 ns. With buf_16 barred
+# from the input buffers, 8 ps of slack was left.
+
 export NUM_CORES ?= $(shell nproc)
