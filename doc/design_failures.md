@@ -36,8 +36,8 @@ other, which puts the code out by that comparison's weight. The DAC-control
 flip-flops of group k now sample dp and dn themselves in comparison k, two
 flip-flops of their own sample comparison 7, and md has one flip-flop. The code
 is assembled from those registers at the next rising edge. seq_samplers counts
-the flip-flops that sample each pin in the synthesised gates, and it counted
-14 on the earlier RTL.
+the flip-flops that sample each pin in Yosys's synthesised gates. On the RTL
+of commit ad08bca it counted 14 for each pin, and on commit 1c9d17b it counts 1.
 
 ## Sampler and DAC
 
@@ -324,14 +324,31 @@ runner now skips lines of the form `name = number` when it looks for errors.
 
 ## Sequencer timing
 
-**Setup at the slow Liberty corner.** The routed sequencer misses setup by
-0.94 ns at ss, 1.6 V, -40 C with the 5 % derate (seq_flow). The 1.7 ns from
-the decision's 4.5 ns to the DAC controls' 6.2 ns must hold an input buffer, a
-register's setup and clock to output and an output buffer, 1.3 to 1.8 ns at
-that corner before any logic, and the clock tree's latency moves both ends
-alike. Speed and area mapping, a smaller die, no enable flops, no port buffers
-and a decode of the DAC registers apart from the timeout did not close it.
-Still open in `signoff/pending`.
+**Setup at the slow Liberty corner.** The routed sequencer missed setup by
+0.94 ns at ss, 1.6 V, -40 C with the 5 % derate (seq_flow). The constraints
+held plan figures, decisions at 4.5 ns and DAC controls by 1.2 ns after the
+falling edge, and the decode of the timeout sat between dp and the DAC
+registers. Speed and area mapping, a smaller die, no enable flops, no port
+buffers and a decode of the DAC registers apart from the timeout did not close
+it. The constraints now read `benches/budget.inc`, and with the sampling
+flip-flops below the routed design meets setup at both corners (seq_flow on
+commit 1c9d17b: +0.03 ns slow, +0.21 ns fast, hold +0.19 ns).
+
+**Sampling mux merged into one complex gate.** With the DAC-control
+flip-flops sampling dp and dn, synthesis mapped each flop's input to a single
+a22oi_1 or a221o_1 gate. At the slow corner their series stacks took 0.44 to
+0.84 ns, and setup still missed by 0.1 to 0.6 ns in trial flow runs. The
+sampling flop is now its own cell, `rtl/ambit_seq_sampler.sv`, whose two NAND
+gates are kept apart, so the decision passes a nand2 and a nand2 or nand3 in
+about 0.2 ns.
+
+**Enable flops on the decision path.** Synthesis mapped the last comparison's
+samplers to edfxtp and edfxbp cells, whose setup time at the slow corner is
+0.68 ns. They are barred in `flow/config.mk`.
+
+**Second buffer on dp and dn.** Timing-driven global placement split the load
+of dp and dn behind a second buffer, which added about 0.27 ns. It is turned
+off. The 70 um die then failed detailed placement, so the die is 80 um.
 
 ## Detector
 
