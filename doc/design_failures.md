@@ -337,7 +337,7 @@ commit 1c9d17b: +0.03 ns slow, +0.21 ns fast, hold +0.19 ns).
 **Sampling mux merged into one complex gate.** With the DAC-control
 flip-flops sampling dp and dn, synthesis mapped each flop's input to a single
 a22oi_1 or a221o_1 gate. At the slow corner their series stacks took 0.44 to
-0.84 ns, and setup still missed by 0.1 to 0.6 ns in trial flow runs. The
+0.84 ns, and setup still missed by 0.06 to 0.61 ns in trial flow runs. The
 sampling flop is now its own cell, `rtl/ambit_seq_sampler.sv`, whose two NAND
 gates are kept apart, so the decision passes a nand2 and a nand2 or nand3 in
 about 0.2 ns.
