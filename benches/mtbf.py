@@ -35,11 +35,12 @@ SEARCH_FLOOR = 2e-15
 DELTAS = [2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12]
 FIT_REACH = 2e-12
 INTERLEAVE = 50e-15
+DEADLINE_SPREAD = 50e-12
 TIMING_OFFSETS = [-24e-3, -10e-3, -5e-3, -2.5e-3, -1.2e-3, -0.6e-3, 0.6e-3, 1.2e-3, 2.5e-3, 5e-3, 10e-3, 24e-3]
 WIRE_LOAD = "10f"
 TOLERANCE = "reltol=1e-5 trtol=1"
 TRIM_PINS = ROOT / "benches/trim_pins.inc"
-TABLE_HEADER = "# shift (s), margin (s), settle after dl (s), final side (c captured, m missed, u unresolved)"
+TABLE_HEADER = "# shift (s), margin (s), dp and dn settled after dl (s), final side (c captured, m missed, u unresolved)"
 
 
 def progress(message):
@@ -64,6 +65,7 @@ class LatchFit:
     c_missed: float
     points: int
     rms: float
+    sides: str = "cm"
 
     def aperture(self):
         """T0 in s: exp(c / tau) summed over both sides."""
@@ -183,7 +185,7 @@ def shifted_comparison(split, name, vdiff, code, shift, gate_cell):
     pin = WARMUP * bd.PERIOD + bd.CLOCK_DELAY + bd.EDGE / 2
     stop = total * bd.PERIOD - bd.EDGE
     return Comparison(shift, cycle.deadline - cycle.decision_time,
-                      settle_time(waves["time"], waves, deadline, stop, vdd),
+                      settle_time(waves["time"], waves, deadline, stop, vdd, names=("dp", "dn")),
                       final_side(waves, stop, vdd), deadline - pin)
 
 
@@ -241,64 +243,83 @@ def read_settles(path):
 
 # latch fit
 
-# The fit takes the points within FIT_REACH of the capture threshold, where
-# the latch starts from a small imbalance and its settle time follows the
+# The settle time is that of dp and dn, the latch's outputs. md is left out
+# because the sequencer reads a timeout whenever dp equals dn, whatever md
+# reads, and md is pulled low as soon as dp or dn is high, so md's slow rise
+# after a miss never changes the outcome. The fit takes the points within
+# FIT_REACH of the capture threshold whose dp or dn entered the band, where the
+# latch starts from a small imbalance and its settle time follows the
 # logarithm. Shifts rather than measured margins place the points, because a
 # shift of the comparator's clock moves the decision by exactly that much,
 # while a margin read off the waveform carries its interpolation error. Within
 # some tens of fs of the threshold the simulator's tolerances decide the side,
 # so captures and misses may interleave there, and those points are left out.
+# On the missed side qp often regenerates high before dp leaves the low band,
+# so that side may show too few points for a law of its own. Its c is then
+# taken equal to the captured side's, which counts its unsettled span as wide.
 
 def fit_latch(comparisons, threshold, reach=FIT_REACH):
     """Fit settle = -tau ln|shift - shift0| + c, c apart for each side, to the points near threshold.
 
-    For a given shift0 the law is linear in tau and the two c, so shift0 is
+    For a given shift0 the law is linear in tau and the c, so shift0 is
     searched between the last captured and the first missed shift and the
     rest is solved by least squares. Times are in ps inside.
     """
-    chosen = [c for c in comparisons
-              if c.side in ("c", "m") and math.isfinite(c.settle) and abs(c.shift - threshold) <= reach]
+    near = [c for c in comparisons
+            if c.side in ("c", "m") and math.isfinite(c.settle) and abs(c.shift - threshold) <= reach]
 
     # drop the few fs about the threshold where the simulator's own error lets the sides interleave
-    last_capture = max((c.shift for c in chosen if c.side == "c"), default=-math.inf)
-    first_miss = min((c.shift for c in chosen if c.side == "m"), default=math.inf)
+    last_capture = max((c.shift for c in near if c.side == "c"), default=-math.inf)
+    first_miss = min((c.shift for c in near if c.side == "m"), default=math.inf)
     if last_capture >= first_miss:
         if last_capture - first_miss > INTERLEAVE:
             raise bd.MeasureError("latch fit: captures and misses interleave over %.1f fs" % (
                 (last_capture - first_miss) * 1e15))
-        chosen = [c for c in chosen if not first_miss <= c.shift <= last_capture]
-    captured = np.array([c.shift for c in chosen if c.side == "c"]) * 1e12
-    missed = np.array([c.shift for c in chosen if c.side == "m"]) * 1e12
-    if captured.size < 2 or missed.size < 2 or captured.size + missed.size < 5:
-        raise bd.MeasureError(f"latch fit: {captured.size} captured and {missed.size} missed points within "
-                              f"{reach * 1e12:.2f} ps of the threshold, at least 2 and 2 of 5 are needed")
-    shifts = np.concatenate([captured, missed])
-    settles = np.array([c.settle for c in chosen if c.side == "c"] + [c.settle for c in chosen if c.side == "m"]) * 1e12
-    sides = np.concatenate([np.ones(captured.size), np.zeros(missed.size)])
+        near = [c for c in near if not first_miss <= c.shift <= last_capture]
+    low = max((c.shift for c in near if c.side == "c"), default=math.nan) * 1e12
+    high = min((c.shift for c in near if c.side == "m"), default=math.nan) * 1e12
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise bd.MeasureError("latch fit: no capture or no miss within reach of the threshold")
+
+    # fit the points whose outputs entered the band, each side with a c of its own if it has two
+    chosen = [c for c in near if c.settle > 0]
+    counts = {side: sum(c.side == side for c in chosen) for side in ("c", "m")}
+    sides_fitted = [side for side in ("c", "m") if counts[side] >= 2]
+    if not sides_fitted or sum(counts[side] for side in sides_fitted) < 5:
+        raise bd.MeasureError(f"latch fit: {counts['c']} captured and {counts['m']} missed points within "
+                              f"{reach * 1e12:.2f} ps of the threshold entered the band, 5 on sides of at least 2 "
+                              f"are needed")
+    chosen = [c for c in chosen if c.side in sides_fitted]
+    shifts = np.array([c.shift for c in chosen]) * 1e12
+    settles = np.array([c.settle for c in chosen]) * 1e12
+    columns = [np.array([c.side == side for c in chosen], dtype=float) for side in sides_fitted]
 
     def solve(shift0):
-        design = np.column_stack([-np.log(np.abs(shifts - shift0)), sides, 1 - sides])
+        design = np.column_stack([-np.log(np.abs(shifts - shift0))] + columns)
         terms, _, _, _ = np.linalg.lstsq(design, settles, rcond=None)
         return terms, design @ terms - settles
 
     # search shift0 inside the gap between the sides
-    low, high = captured.max(), missed.min()
     gap = high - low
     found = minimize_scalar(lambda s0: float(np.sum(solve(s0)[1] ** 2)), method="bounded",
                             bounds=(low + 1e-6 * gap, high - 1e-6 * gap), options={"xatol": 1e-9 * gap})
     if not found.success:
         raise bd.MeasureError("latch fit: the search for shift0 failed")
-    (tau, c_captured, c_missed), residual = solve(found.x)
+    terms, residual = solve(found.x)
+    tau = terms[0]
     if not tau > 0:
         raise bd.MeasureError(f"latch fit: tau of {tau:.2f} ps is not positive")
+    c = dict(zip(sides_fitted, terms[1:]))
+    c.setdefault("c", c.get("m"))
+    c.setdefault("m", c.get("c"))
 
     # margin at shift0, from the points' margins, which fall one for one with the shift
-    margin0 = float(np.mean([c.margin + c.shift for c in chosen])) - found.x * 1e-12
+    margin0 = float(np.mean([p.margin + p.shift for p in near])) - found.x * 1e-12
 
     # c for shifts in s rather than ps
     offset = tau * math.log(1e12)
-    return LatchFit(tau * 1e-12, found.x * 1e-12, margin0, (c_captured - offset) * 1e-12,
-                    (c_missed - offset) * 1e-12, len(chosen), float(np.sqrt(np.mean(residual ** 2))) * 1e-12)
+    return LatchFit(tau * 1e-12, found.x * 1e-12, margin0, (c["c"] - offset) * 1e-12, (c["m"] - offset) * 1e-12,
+                    len(chosen), float(np.sqrt(np.mean(residual ** 2))) * 1e-12, "".join(sides_fitted))
 
 
 # MTBF
@@ -389,10 +410,12 @@ def main():
 
     # latch fit and dl from the pin
     fit = fit_latch(read_settles(table), threshold)
+    # The comparator's clock pulls the supply and kicks the delay line a little
+    # differently at each shift, so dl moves by a few ps. The latest dl is taken.
     deadlines = [r.deadline for r in [reference] + results]
-    deadline = float(np.median(deadlines))
-    if max(deadlines) - min(deadlines) > 1e-12:
-        raise bd.MeasureError("dl moved by %.2f ps between comparisons" % ((max(deadlines) - min(deadlines)) * 1e12))
+    deadline = max(deadlines)
+    if deadline - min(deadlines) > DEADLINE_SPREAD:
+        raise bd.MeasureError("dl moved by %.1f ps between comparisons" % ((deadline - min(deadlines)) * 1e12))
     resolve = need - deadline
     progress("fit over %d points, rms %.1f ps, setup %.1f ps, c %.0f and %.0f ps" % (
         fit.points, fit.rms * 1e12, fit.margin0 * 1e12, fit.c_captured * 1e12, fit.c_missed * 1e12))
@@ -407,6 +430,7 @@ def main():
     print(f"aperture_ps = {fit.aperture() * 1e12:.4g}")
     print(f"setup_ps = {fit.margin0 * 1e12:.2f}")
     print(f"deadline_ns = {deadline * 1e9:.4f}")
+    print(f"deadline_spread_ps = {(deadline - min(deadlines)) * 1e12:.2f}")
     print(f"deadline_slack_ns = {(budgeted - deadline) * 1e9:.4f}")
     print(f"resolve_ns = {resolve * 1e9:.4f}")
     print(f"tau_comparator_ps = {tau_comparator * 1e12:.2f}")
@@ -414,6 +438,9 @@ def main():
     print(f"mtbf_years = {held / YEAR:.4g}")
     print(f"mtbf_sine_years = {sine / YEAR:.4g}")
     print(f"fit_points = {fit.points}")
+    if fit.sides != "cm":
+        print(f"the fit holds the {'captured' if fit.sides == 'c' else 'missed'} side alone, and the other side's "
+              "aperture is taken equal to it")
     print(f"fit_rms_ps = {fit.rms * 1e12:.2f}")
     progress("done in %.0f s" % (time.time() - began))
 

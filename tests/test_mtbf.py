@@ -182,3 +182,17 @@ def test_fit_fails_on_sides_interleaved_far_apart():
     swapped[0].side = "m"
     with pytest.raises(bd.MeasureError):
         mtbf.fit_latch(points, 0.0)
+
+
+def test_fit_mirrors_a_side_whose_outputs_never_entered_the_band():
+    print("fitting a captured side that follows the law and a missed side that settles at once")
+    points = settle_points(45e-12, 0.0, 140e-12, -0.3e-9, -0.32e-9, NEAR + [-d for d in NEAR])
+    for point in points:
+        if point.side == "m":
+            point.settle = 0.0
+    fit = mtbf.fit_latch(points, 0.0)
+    assert fit.sides == "c"
+    assert fit.points == len(NEAR)
+    assert fit.tau == pytest.approx(45e-12, rel=1e-3)
+    assert fit.c_missed == fit.c_captured == pytest.approx(-0.3e-9, abs=1e-13)
+    assert fit.aperture() == pytest.approx(2 * math.exp(-0.3e-9 / 45e-12), rel=1e-3)
