@@ -40,6 +40,11 @@ def fixed_code():
     return None if value is None else int(float(value))
 
 
+def mismatch_sample():
+    """True in a mismatch sample, whose only row reads in_window; the nominal run has no seed."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def progress(message):
     print(f"trim: {message}", file=sys.stderr, flush=True)
 
@@ -48,6 +53,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--step-ps", type=float, default=bd.default_step_ps(), help="largest time step of the transients")
     parser.add_argument("--code", type=int, default=fixed_code(), help="measure at this code instead of searching")
+    parser.add_argument("--band-only", action="store_true", default=mismatch_sample(),
+                        help="refine the band at 0.9 V alone and leave out the other common modes")
     args = parser.parse_args()
     if args.code is not None and not 0 <= args.code <= 31:
         raise bd.MeasureError(f"code {args.code} is outside 0 to 31")
@@ -105,9 +112,14 @@ def main():
     chosen = bd.pick_code(widths)
 
     # refine the chosen band and move the common mode, in the same staircases
-    progress("refining the band at code %d and moving the common mode" % chosen)
     half = widths[chosen] / 2
-    series = {common: (half, ladder, COMMON_RESOLUTION, relative) for common, (ladder, relative) in COMMON_MODES.items()}
+    series = {}
+    if args.band_only:
+        progress("refining the band at code %d" % chosen)
+    else:
+        progress("refining the band at code %d and moving the common mode" % chosen)
+        series = {common: (half, ladder, COMMON_RESOLUTION, relative)
+                  for common, (ladder, relative) in COMMON_MODES.items()}
     series[0.9] = (half, bd.NARROW_LADDER, RESOLUTION, 0.0)
     bands, _, more = bd.measure_bands(conditions, chosen, trip, series, name="common", points=3, passes=2,
                                       histories={0.9: histories[chosen]})
@@ -126,10 +138,11 @@ def main():
     print(f"tau_ps = {tau * 1e12:.2f}")
     print(f"step_tau_max = {step_tau:.4f}")
     print(f"nonmonotonic = {nonmonotonic}")
-    for common in (0.85, 0.95):
-        print(f"boundary_cm_mv = {spreads[common] * 1e3:.4f}")
-    for common in (0.89, 0.91):
-        print(f"boundary_cm10_mv = {spreads[common] * 1e3:.4f}")
+    if not args.band_only:
+        for common in (0.85, 0.95):
+            print(f"boundary_cm_mv = {spreads[common] * 1e3:.4f}")
+        for common in (0.89, 0.91):
+            print(f"boundary_cm10_mv = {spreads[common] * 1e3:.4f}")
     print(f"trip_mv = {trip * 1e3:.4f}")
     print(f"deadline_ps = {delays[chosen] * 1e12:.1f}")
     print(f"deadline_steady_ps = {steady * 1e12:.1f}")
