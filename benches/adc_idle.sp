@@ -25,6 +25,10 @@ rclk clk_src clk 50
 xadc vinp vinn vref clk en t4 t3 t2 t1 t0
 + code7 code6 code5 code4 code3 code2 code1 code0 eoc vdd 0 vdds ambit
 
+* Use KLU, which solves the whole converter faster than Sparse. It would
+* break .noise, which this deck does not run.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

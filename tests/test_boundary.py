@@ -188,3 +188,27 @@ def test_default_step_follows_the_bench_parameter(monkeypatch):
     assert bd.default_step_ps() == pytest.approx(200.0)
     monkeypatch.setenv("SIGNOFF_TRAN_STEP", "1e-10")
     assert bd.default_step_ps() == pytest.approx(100.0)
+
+
+def flip_at(trip):
+    """A staircase stand-in whose comparator decides p above trip and n below it."""
+    def staircase(conditions, name, inputs, code, common=0.9, warmup=0):
+        return [bd.Cycle(0.0, v, 1e-10, "p" if v > trip else "n", "p" if v > trip else "n") for v in inputs]
+    return staircase
+
+
+@pytest.mark.parametrize("span", [48e-3, 32e-3])
+@pytest.mark.parametrize("trip", [-13.3e-3, 4.1e-3, 0.02e-3])
+def test_find_trip_brackets_a_known_flip(monkeypatch, trip, span):
+    print(f"bisecting a flip at {trip * 1e3:.2f} mV within {span * 1e3:.0f} mV")
+    monkeypatch.setattr(bd, "staircase", flip_at(trip))
+    found, history = bd.find_trip(None, span=span, points=7, passes=3)
+    assert len(history) == 21
+    assert abs(found - trip) <= span / 3 / 64 / 2
+
+
+def test_find_trip_fails_outside_its_span(monkeypatch):
+    print("bisecting a flip beyond the span")
+    monkeypatch.setattr(bd, "staircase", flip_at(60e-3))
+    with pytest.raises(bd.MeasureError):
+        bd.find_trip(None, span=48e-3, points=7, passes=3)

@@ -210,6 +210,22 @@ trimmed boundary stays inside its window at both. Still open.
 node made the stages slower and dl failed to rise at code 31 at ss_cold.
 Rejected.
 
+**Band edge moves with the comparison before it.** When a mismatch sample's
+last refinement of the band no longer followed the staircases of the other
+common modes, its boundary below the trip point moved by up to 0.24 mV (mean
+-0.07 mV over the 40 samples at ss_cold), while the boundary above it and
+every code stayed the same. At ss_cold, code 19, on the extracted core, an
+input 5.1 mV below the trip point decided in 1079 ps after a like input and
+in 1101 ps after a +20 mV decision, which turned it from decided to timed out.
+The comparator keeps about 22 ps of memory of an opposite decision through
+the 4.9 ns reset. The trip point likely moves the same way: the offset bench
+at tt with five passes of three inputs in place of three passes of seven moved
+the 40 samples' trip points by 0.14 mV rms and up to 0.49 mV, where the
+brackets allow 0.22 mV (sample 3 read -13.81 mV as n in one order and -13.98 mV
+as p in the other). A boundary or offset therefore repeats only to about 0.2
+to 0.5 mV when the order of the inputs changes, beyond the bracket that the
+search reports. The offset bench keeps its bisection. Still open.
+
 ## Whole-converter benches
 
 **DC inputs moved while a conversion was in flight.** The DC bench's input plan
@@ -232,6 +248,14 @@ At a 200 ps cap, 2 us of idle took 50 s. The bench now caps its step at 1 ns and
 writes no interpolated output, and still takes about 8 minutes a corner in CI,
 because every clock edge sets the step. It is the largest share of CI time with
 adc_dc.
+
+**A larger step cap moved the middle band.** With its step capped at 100 ps
+in place of 50 ps, adc_dc at tt ran in 363 s instead of 504 s, but the offset
+scan found the middle band's half-width at 5.625 mV instead of 5.000 mV and
+the offset one step away. The 50 ps cap stays. KLU in place of Sparse gave
+the same conversions in adc_dc and adc_idle at every corner and in adc_sine
+and adc_mode at tt, and ran 11 to 28 % faster on a shared machine, so the
+whole-converter decks now use it.
 
 ## Layout
 
