@@ -37,7 +37,9 @@ FIT_REACH = 2e-12
 INTERLEAVE = 50e-15
 DEADLINE_SPREAD = 50e-12
 TIMING_OFFSETS = [-24e-3, -10e-3, -5e-3, -2.5e-3, -1.2e-3, -0.6e-3, 0.6e-3, 1.2e-3, 2.5e-3, 5e-3, 10e-3, 24e-3]
-WIRE_LOAD = "10f"
+# wire estimate and the routed sequencer's input, as in the top
+DECISION_LOAD = "26f"
+DEADLINE_LOAD = "16f"
 TOLERANCE = "reltol=1e-5 trtol=1"
 TRIM_PINS = ROOT / "benches/trim_pins.inc"
 TABLE_HEADER = "# shift (s), margin (s), dp and dn settled after dl (s), final side (c captured, m missed, u unresolved)"
@@ -142,8 +144,8 @@ def shifted_comparison(split, name, vdiff, code, shift, gate_cell):
     """Warm-up cycles, then one comparison whose comparator clock is moved by shift.
 
     clkc comes from the clk pin through the top's clock gate and buffer, and
-    dp, dn and md carry the top's wire loads, so dl keeps the converter's
-    timing from the pin.
+    dp, dn and md carry the top's loads, so dl and the outputs keep the
+    converter's timing from the pin.
     """
     vdd = split.vdd
     total = WARMUP + 1 + HOLD_CYCLES
@@ -167,7 +169,7 @@ def shifted_comparison(split, name, vdiff, code, shift, gate_cell):
         elif line.startswith(".option reltol"):
             lines += [f"vcclk cclk0 0 pwl({moved})", "rcclk cclk0 cclk 50",
                       "xcclkbuf cclk 0 0 vdd vdd xcore.comparator_clock sky130_fd_sc_hd__clkbuf_4",
-                      f"cwdp dp 0 {WIRE_LOAD}", f"cwdn dn 0 {WIRE_LOAD}", f"cwmd md 0 {WIRE_LOAD}"]
+                      f"cwdp dp 0 {DECISION_LOAD}", f"cwdn dn 0 {DECISION_LOAD}", f"cwmd md 0 {DEADLINE_LOAD}"]
             line = f".option {TOLERANCE}"
             edits += 1
         lines.append(line)

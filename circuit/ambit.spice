@@ -27,6 +27,13 @@ cwire_dp dp vss 10f $ wire estimate, core to the sequencer's input bridge
 cwire_dn dn vss 10f $ wire estimate, core to the sequencer's input bridge
 cwire_md md vss 10f $ wire estimate, core to the sequencer's input bridge
 
+* inputs of the routed sequencer, which the bridges do not load
+* seq_flow puts a buf_16 on dp and dn and a smaller buffer on md, 15 to 16 fF
+* and about 6 fF with the sequencer's own wiring.
+cseq_dp dp vss 16f
+cseq_dn dn vss 16f
+cseq_md md vss 6f
+
 * sequencer and its bridges, on their own supply
 xseq clk en t4 t3 t2 t1 t0 dp dn md trk cmp_en den tq4 tq3 tq2 tq1 tq0
 + sp5 sp4 sp3 sp2 sp1 sp0 sn5 sn4 sn3 sn2 sn1 sn0
