@@ -195,7 +195,37 @@ ss_cold` on a copy of commit 6c47ad3 with that one change to
 
 The converter still converts, but one sampling edge saw an undecided output
 and the decision hold fell to 2.2 ns, so the 1.2 ns budget of the DAC controls
-stands and the sequencer has to meet it.
+stood at the time and the sequencer had to meet it.
+
+The run was repeated on a copy of commit 1627793 with the same change
+(`signoff sim signoff/ambit.toml adc_dc --corner ss_cold`, extracted core),
+and it gave the same figures (decision hold 2.169 ns, one undecided edge).
+Its waveform shows that both come from one comparison, and that the late DAC
+controls did not disturb a held decision. The input was the band centre at
+-300 mV, which decides n and p in comparisons 1 and 2 and should time out in
+comparison 3, whose clock rose at 3910 ns.
+
+| Time after that rising clk edge | dp | md | What happens |
+|---|---|---|---|
+| 1.25 ns | 0.34 V | 0 V | the clear pulse pulls dp down |
+| 2.0 ns | 0.10 V | 0.22 V | dl has risen, md starts to rise, and dp starts to creep up |
+| 5.05 ns (sampling edge) | 0.61 V | 1.60 V | dp sits at 38 % of vdd, so the edge counts as undecided; the sequencer reads md as a timeout |
+| 7.2 ns (2.17 ns after the edge) | 0.77 V | 1.60 V | dp has moved by a tenth of vdd since the edge, which the hold figure reads as the first move |
+| 8.5 ns | 1.56 V | 0.00 V | the hold latch has resolved to a capture, 3.5 ns after the sampling edge |
+
+The comparator decided p just as dl rose, so the capture stack was cut with qp
+part discharged, and the keeper-only hold latch (time constant 1.65 ns at
+ss_cold) then took about 6 ns to resolve. A decision at the deadline means
+that the residue of this band centre sat about one band half-width (4.8 mV)
+from the comparator's trip point instead of at it. The waveform holds no top
+plate, so the cause of that residue is inferred, not measured: the converter's
+offset of -3.1 mV and the DAC's gain error at ss_cold (0.32 LSB8, 3 mV)
+together allow it, and the CI run with the controls at 1.2 ns saw no undecided
+edge, so the later controls moved it by a fraction of a millivolt at most. The
+2.17 ns is therefore not a hold time. It is the hold latch
+still resolving after the sampling edge, and it is the case that the
+regenerating hold latch and the timing budget now cover (design review cases
+24 and 26).
 
 ## Decision latch MTBF
 
