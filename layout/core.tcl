@@ -109,15 +109,19 @@ proc draw_core {} {
     set saved [snap]
     snap internal
 
-    # Draw the blocks
+    # Draw the blocks, the delay line last with its rail's via1 opened under
+    # the vss strap right of the detector
     draw_comparator
     draw_detector
-    draw_delayline
-    foreach block {comparator detector delayline} {
+    foreach block {comparator detector} {
         set core::size($block) [core::measure $block]
     }
     lassign $core::size(comparator) cw ch
     lassign $core::size(detector) dw dh
+    set strap_x [expr {$cw + $core::gap + $dw + 1.0}]
+    set delayline::strap_opening [list [expr {$strap_x - 1.0}] [expr {$strap_x + $core::strap + 1.0}]]
+    draw_delayline
+    set core::size(delayline) [core::measure delayline]
     lassign $core::size(delayline) lw lh
 
     # Place the detector so that its comparator inputs sit level with the
@@ -179,7 +183,7 @@ proc draw_core {} {
     core::stack13 $gx1 $ey1 $gx2 $ey2
     core::rect m3 $gx1 $cy1 $gx2 $ey2
     set vss_label [list $gx1 [expr {$cy2 + 1.0}] $gx2 [expr {$cy2 + 2.0}]]
-    set rx1 [expr {$ex2 + 1.0}]
+    set rx1 $strap_x
     set rx2 [expr {$rx1 + $strap}]
     if {$lx2 < $rx2 + 1.0} {
         error "core: the delay line must reach past the vss strap right of the detector"

@@ -114,8 +114,9 @@ namespace eval delayline {
     # Move the columns from xzf on, so that xdf sits under the fine string's end
     variable shifted xzf
 
-    # Leave the vss rail's via row open where the core's vss strap lands
-    variable strap_opening {39.5 42.5}
+    # Leave the vss rail's via row open where the core's vss strap lands.
+    # The core sets this from the detector's width before it draws the delay line.
+    variable strap_opening {46.1 49.1}
 
     variable gap 0.28
     variable margin_left 3.2

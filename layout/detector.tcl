@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval detector {
     namespace import ::layout::*
-    # List the devices as {type w l left gate right}, sized as in circuit/detector.spice
+    # List the devices as {type w l left gate right}, sized as in circuit/detector.spice,
+    # type being n, p, nlvt or plvt
     variable devices {
         xclp1 {p 0.84 0.15 vdd  clkc clrb}
         xclp2 {p 0.84 0.15 clrb cd   vdd}
@@ -13,11 +14,17 @@ namespace eval detector {
         xcln2 {n 1    0.15 cl1  cd   vss}
         xcdn  {n 0.42 1.5  vss  clkc cd}
 
+        xap   {plvt 1   0.35 vdd  qp   qpb}
+        xan   {nlvt 0.6 0.15 vss  qp   qpb}
+        xbp1  {plvt 0.6 0.35 vdd  qpb  pup}
+        xbn1  {nlvt 0.6 0.15 vss  qpb  pdn1}
+        xbp2  {p 0.6  0.15 pup  qd   qp}
+        xbn3  {n 0.6  0.15 pdn1 clrb pdn2}
         xkp   {p 0.42 1    qp   dp   vdd}
+        xbn2  {n 0.6  0.15 pdn2 dd   qp}
         xfp   {p 1    0.15 vdd  qp   dp}
-        xrp   {p 1.5  0.15 qp   clrb vdd}
-        xkn   {n 0.42 1    qp   dp   vss}
         xfn   {n 0.5  0.15 vss  qp   dp}
+        xrp   {p 1.5  0.15 qp   clrb vdd}
         xsp1  {n 1    0.15 qp   outp sp}
         xsp2  {n 1    0.15 sp   qd   vss}
 
@@ -29,12 +36,18 @@ namespace eval detector {
         xdin  {n 0.84 0.15 vss  qd   dd}
 
         xrn   {p 1.5  0.15 vdd  clrb qn}
-        xgp   {p 1    0.15 dn   qn   vdd}
-        xhp   {p 0.42 1    vdd  dn   qn}
         xsn2  {n 1    0.15 vss  qd   sn}
         xsn1  {n 1    0.15 sn   outn qn}
+        xgp   {p 1    0.15 dn   qn   vdd}
         xgn   {n 0.5  0.15 dn   qn   vss}
-        xhn   {n 0.42 1    vss  dn   qn}
+        xhp   {p 0.42 1    vdd  dn   qn}
+        xen2  {n 0.6  0.15 qn   dd   ndn2}
+        xep2  {p 0.6  0.15 qn   qd   nup}
+        xen3  {n 0.6  0.15 ndn2 clrb ndn1}
+        xep1  {plvt 0.6 0.35 nup  qnb  vdd}
+        xen1  {nlvt 0.6 0.15 ndn1 qnb  vss}
+        xcp   {plvt 1   0.35 qnb  qn   vdd}
+        xcn   {nlvt 0.6 0.15 qnb  qn   vss}
 
         xmp3  {p 1.5  0.15 md   qd   m2}
         xmp2  {p 1.5  0.15 m2   dn   m1}
@@ -45,22 +58,23 @@ namespace eval detector {
     }
 
     # Order the columns left to right as {pmos nmos ?width?}, "-" leaving a place empty.
-    # The p side (xkp to xsp2) and the n side (xsn2 to xhp) mirror about xsd,
-    # so xdip takes the width of xkdp.
+    # The p side (xap to xsp2) and the n side (xsn2 to xcp) mirror about xsd,
+    # so xdip takes the width of xkdp.  Series devices sit in neighbouring
+    # columns, so that a bar joins them.
     variable columns {
         {xclp1 xcln1} {xclp2 xcln2} {xcdp xcdn}
-        {xkp xkn} {xfp xfn} {xrp xsp1} {- xsp2}
+        {xap xan} {xbp1 xbn1} {xbp2 xbn3} {xkp xbn2} {xfp xfn} {xrp xsp1} {- xsp2}
         {xkdp xkdn} {xrd xsd} {xdip xdin 1.08}
-        {- xsn2} {xrn xsn1} {xgp xgn} {xhp xhn}
+        {- xsn2} {xrn xsn1} {xgp xgn} {xhp xen2} {xep2 xen3} {xep1 xen1} {xcp xcn}
         {xmp3 xmn3} {xmp2 xmn2} {xmp1 xmn1}
     }
 
     # Join these nets with a metal1 bar between neighbouring contacts
-    variable bars {cl1 sp sn m1 m2}
+    variable bars {cl1 sp sn m1 m2 pup pdn1 pdn2 nup ndn1 ndn2}
 
     # Put pins on the left and right edges, and top pins at {column offset}
     variable side_pins {outp left outn left dp right dn right md right}
-    variable top_pins {clkc {2 -0.7} dl {10 0}}
+    variable top_pins {clkc {2 -0.7} dl {13 0}}
 
     variable gap 0.28
     variable margin_left 0.8
@@ -77,20 +91,23 @@ proc detector::device_cell {type w l} {
     if {[info exists geometry($cell)]} {
         return $cell
     }
+    set row [string index $type 0]
+    set flavour [expr {[string match *lvt $type] ? "_lvt" : ""}]
+    set gate_layer [expr {[string match *lvt $type] ? "${row}fetlvt" : "${row}fet"}]
     new_cell $cell
-    set params [sky130::sky130_fd_pr__${type}fet_01v8_defaults]
+    set params [sky130::sky130_fd_pr__${row}fet_01v8${flavour}_defaults]
     dict set params w $w
     dict set params l $l
     dict set params guard 0
     dict set params viagate 0
-    dict set params topc [expr {$type eq "n"}]
-    dict set params botc [expr {$type eq "p"}]
-    sky130::sky130_fd_pr__${type}fet_01v8_draw $params
+    dict set params topc [expr {$row eq "n"}]
+    dict set params botc [expr {$row eq "p"}]
+    sky130::sky130_fd_pr__${row}fet_01v8${flavour}_draw $params
 
     # Record the diffusion and its contacts about the gate contact's centre
-    lassign [find ${type}fet] gx1 gy1 gx2 gy2
-    lassign [find ${type}diff] dx1 dy1 dx2 dy2
-    lassign [find ${type}dc] cx1 cy1 cx2 cy2
+    lassign [find $gate_layer] gx1 gy1 gx2 gy2
+    lassign [find ${row}diff] dx1 dy1 dx2 dy2
+    lassign [find ${row}dc] cx1 cy1 cx2 cy2
     lassign [find pc] px1 py1 px2 py2
     set x0 [expr {($gx1 + $gx2) / 2.0}]
     set y0 [expr {($py1 + $py2) / 2.0}]
@@ -148,7 +165,7 @@ proc detector::plan {} {
             lassign [dict get $devices $name] type w l left gate right
             set cell $cells($name)
             set shape $geometry($cell)
-            lappend placed [list $name $cell $type $centre]
+            lappend placed [list $name $cell [string index $type 0] $centre]
             foreach net [list $left $gate $right] \
                     where {left gate right} layer {m2 li m2} half {0.13 0.085 0.13} {
                 set offset [expr {$where eq "gate" ? 0 : [dict get $shape $where]}]
