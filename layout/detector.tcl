@@ -10,8 +10,8 @@ namespace eval detector {
         xclp1 {p 0.84 0.15 vdd  clkc clrb}
         xclp2 {p 0.84 0.15 clrb cd   vdd}
         xcdp  {p 0.42 0.15 vdd  clkc cd}
-        xcln1 {n 1    0.15 clrb clkc cl1}
-        xcln2 {n 1    0.15 cl1  cd   vss}
+        xcln1 {n 1.5  0.15 clrb clkc cl1}
+        xcln2 {n 1.5  0.15 cl1  cd   vss}
         xcdn  {n 0.42 1.5  vss  clkc cd}
 
         xap   {plvt 1   0.35 vdd  qp   qpb}

@@ -290,10 +290,12 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_codes=None, sweep_stop=SWEEP_STOP):
+def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_codes=None, sweep_stop=SWEEP_STOP,
+              extra=None):
     """A deck of the core under bench drive: one differential input per clock cycle.
 
-    common is one value or one per cycle.
+    common is one value or one per cycle. extra maps more names to probes,
+    written after those of WAVE_NAMES.
     """
     vdd = conditions.vdd
     cycles = cycles or len(inputs)
@@ -327,7 +329,7 @@ def core_deck(conditions, name, inputs, code, common=0.9, cycles=None, sweep_cod
     lines += [f"ven en0 0 {vdd:.3f}", "ren en0 en 1k",
               "xcore inp inn clkc t4 t3 t2 t1 t0 en dp dn md vdd 0 core"]
     wave = conditions.folder / f"{name}.txt"
-    probes = " ".join(PROBES[n] for n in WAVE_NAMES)
+    probes = " ".join([PROBES[n] for n in WAVE_NAMES] + list((extra or {}).values()))
     stop = cycles * PERIOD
     tran = f"tran {min(conditions.step, OUTPUT_STEP):.3e} {{stop:.4e}} 0 {conditions.step:.3e}"
 
