@@ -36,9 +36,9 @@ xap qpb qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 xan qpb qp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ low-Vt, sets qpb's trip near mid-rail with xap
 xbp1 pup qpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ low-Vt, small so qpb carries little
 xbp2 qp qd pup vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ off until dl, so the loop never fights the stack
-xbn2 qp dd pdn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ off until dl
-xbn3 pdn2 clrb pdn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ off in the clear pulse, before dd falls
-xbn1 pdn1 qpb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ low-Vt, as xbp1
+xbn1 qp qpb pdn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ low-Vt, as xbp1, next to qp so that no enable node shares charge with qp at dl
+xbn2 pdn1 dd pdn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ off until dl
+xbn3 pdn2 clrb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ off in the clear pulse, before dd falls
 
 * n side
 xrn qn clrb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as xrp
@@ -51,9 +51,9 @@ xcp qnb qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 xcn qnb qn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xan
 xep1 nup qnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbp1
 xep2 qn qd nup vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbp2
-xen2 qn dd ndn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbn2
-xen3 ndn2 clrb ndn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbn3
-xen1 ndn1 qnb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbn1
+xen1 qn qnb ndn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbn1
+xen2 ndn1 dd ndn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbn2
+xen3 ndn2 clrb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as xbn3
 
 * timeout flag, md = not qd and not dp and not dn
 xmp1 m1 dp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ three in series, wide enough to drive the 10 fF bridge load

@@ -17,11 +17,11 @@ namespace eval detector {
         xap   {plvt 1   0.35 vdd  qp   qpb}
         xan   {nlvt 0.6 0.15 vss  qp   qpb}
         xbp1  {plvt 0.6 0.35 vdd  qpb  pup}
-        xbn1  {nlvt 0.6 0.15 vss  qpb  pdn1}
+        xbn1  {nlvt 0.6 0.15 qp   qpb  pdn1}
         xbp2  {p 0.6  0.15 pup  qd   qp}
-        xbn3  {n 0.6  0.15 pdn1 clrb pdn2}
+        xbn2  {n 0.6  0.15 pdn1 dd   pdn2}
         xkp   {p 0.42 1    qp   dp   vdd}
-        xbn2  {n 0.6  0.15 pdn2 dd   qp}
+        xbn3  {n 0.6  0.15 pdn2 clrb vss}
         xfp   {p 1    0.15 vdd  qp   dp}
         xfn   {n 0.5  0.15 vss  qp   dp}
         xrp   {p 1.5  0.15 qp   clrb vdd}
@@ -41,11 +41,11 @@ namespace eval detector {
         xgp   {p 1    0.15 dn   qn   vdd}
         xgn   {n 0.5  0.15 dn   qn   vss}
         xhp   {p 0.42 1    vdd  dn   qn}
-        xen2  {n 0.6  0.15 qn   dd   ndn2}
+        xen3  {n 0.6  0.15 vss  clrb ndn2}
         xep2  {p 0.6  0.15 qn   qd   nup}
-        xen3  {n 0.6  0.15 ndn2 clrb ndn1}
+        xen2  {n 0.6  0.15 ndn2 dd   ndn1}
         xep1  {plvt 0.6 0.35 nup  qnb  vdd}
-        xen1  {nlvt 0.6 0.15 ndn1 qnb  vss}
+        xen1  {nlvt 0.6 0.15 ndn1 qnb  qn}
         xcp   {plvt 1   0.35 qnb  qn   vdd}
         xcn   {nlvt 0.6 0.15 qnb  qn   vss}
 
@@ -63,9 +63,9 @@ namespace eval detector {
     # columns, so that a bar joins them.
     variable columns {
         {xclp1 xcln1} {xclp2 xcln2} {xcdp xcdn}
-        {xap xan} {xbp1 xbn1} {xbp2 xbn3} {xkp xbn2} {xfp xfn} {xrp xsp1} {- xsp2}
+        {xap xan} {xbp1 xbn1} {xbp2 xbn2} {xkp xbn3} {xfp xfn} {xrp xsp1} {- xsp2}
         {xkdp xkdn} {xrd xsd} {xdip xdin 1.08}
-        {- xsn2} {xrn xsn1} {xgp xgn} {xhp xen2} {xep2 xen3} {xep1 xen1} {xcp xcn}
+        {- xsn2} {xrn xsn1} {xgp xgn} {xhp xen3} {xep2 xen2} {xep1 xen1} {xcp xcn}
         {xmp3 xmn3} {xmp2 xmn2} {xmp1 xmn1}
     }
 
