@@ -14,40 +14,42 @@ namespace eval detector {
         xcln2 {n 1.5  0.15 cl1  cd   vss}
         xcdn  {n 0.42 1.5  vss  clkc cd}
 
-        xap   {plvt 1   0.35 vdd  qp   qpb}
-        xan   {nlvt 0.6 0.15 vss  qp   qpb}
-        xbp1  {plvt 0.6 0.35 vdd  qpb  pup}
-        xbn1  {nlvt 0.6 0.15 qp   qpb  pdn1}
-        xbp2  {p 0.6  0.15 pup  qd   qp}
-        xbn2  {n 0.6  0.15 pdn1 dd   pdn2}
-        xkp   {p 0.42 1    qp   dp   vdd}
-        xbn3  {n 0.6  0.15 pdn2 clrb vss}
+        xap   {plvt 1.5 0.35 vdd  qp   qpb}
+        xan   {nlvt 0.8 0.15 vss  qp   qpb}
+        xbp1  {plvt 1   0.35 vdd  qpb  pup}
+        xbn1  {nlvt 1   0.15 qp   qpb  pdn1}
+        xbp2  {p 1    0.15 pup  qd   qp}
+        xbn2  {n 1    0.15 pdn1 dd   pdn2}
+        xkp   {p 0.42 0.35 qp   dp   vdd}
+        xbn3  {n 1    0.15 pdn2 clrb vss}
+        xbn4  {n 0.42 0.15 pdn1 qd   vss}
         xfp   {p 1    0.15 vdd  qp   dp}
         xfn   {n 0.5  0.15 vss  qp   dp}
-        xrp   {p 1.5  0.15 qp   clrb vdd}
+        xrp   {p 2    0.15 qp   clrb vdd}
         xsp1  {n 1    0.15 qp   outp sp}
         xsp2  {n 1    0.15 sp   qd   vss}
 
-        xkdp  {p 0.42 0.5  vdd  dd   qd}
+        xkdp  {p 0.42 0.15 vdd  dd   qd}
         xrd   {p 2    0.15 qd   clrb vdd}
         xdip  {p 0.84 0.15 vdd  qd   dd}
         xkdn  {n 0.42 0.5  vss  dd   qd}
         xsd   {n 1.5  0.15 qd   dl   vss}
         xdin  {n 0.84 0.15 vss  qd   dd}
 
-        xrn   {p 1.5  0.15 vdd  clrb qn}
+        xrn   {p 2    0.15 vdd  clrb qn}
         xsn2  {n 1    0.15 vss  qd   sn}
         xsn1  {n 1    0.15 sn   outn qn}
         xgp   {p 1    0.15 dn   qn   vdd}
         xgn   {n 0.5  0.15 dn   qn   vss}
-        xhp   {p 0.42 1    vdd  dn   qn}
-        xen3  {n 0.6  0.15 vss  clrb ndn2}
-        xep2  {p 0.6  0.15 qn   qd   nup}
-        xen2  {n 0.6  0.15 ndn2 dd   ndn1}
-        xep1  {plvt 0.6 0.35 nup  qnb  vdd}
-        xen1  {nlvt 0.6 0.15 ndn1 qnb  qn}
-        xcp   {plvt 1   0.35 qnb  qn   vdd}
-        xcn   {nlvt 0.6 0.15 qnb  qn   vss}
+        xhp   {p 0.42 0.35 vdd  dn   qn}
+        xen3  {n 1    0.15 vss  clrb ndn2}
+        xen4  {n 0.42 0.15 vss  qd   ndn1}
+        xep2  {p 1    0.15 qn   qd   nup}
+        xen2  {n 1    0.15 ndn2 dd   ndn1}
+        xep1  {plvt 1   0.35 nup  qnb  vdd}
+        xen1  {nlvt 1   0.15 ndn1 qnb  qn}
+        xcp   {plvt 1.5 0.35 qnb  qn   vdd}
+        xcn   {nlvt 0.8 0.15 qnb  qn   vss}
 
         xmp3  {p 1.5  0.15 md   qd   m2}
         xmp2  {p 1.5  0.15 m2   dn   m1}
@@ -59,22 +61,22 @@ namespace eval detector {
 
     # Order the columns left to right as {pmos nmos ?width?}, "-" leaving a place empty.
     # The p side (xap to xsp2) and the n side (xsn2 to xcp) mirror about xsd,
-    # so xdip takes the width of xkdp.  Series devices sit in neighbouring
+    # so xdip takes the width of the keeper column.  Series devices sit in neighbouring
     # columns, so that a bar joins them.
     variable columns {
         {xclp1 xcln1} {xclp2 xcln2} {xcdp xcdn}
-        {xap xan} {xbp1 xbn1} {xbp2 xbn2} {xkp xbn3} {xfp xfn} {xrp xsp1} {- xsp2}
+        {xap xan} {xbp1 xbn1} {xbp2 xbn2} {xkp xbn3} {- xbn4} {xfp xfn} {xrp xsp1} {- xsp2}
         {xkdp xkdn} {xrd xsd} {xdip xdin 1.08}
-        {- xsn2} {xrn xsn1} {xgp xgn} {xhp xen3} {xep2 xen2} {xep1 xen1} {xcp xcn}
+        {- xsn2} {xrn xsn1} {xgp xgn} {- xen4} {xhp xen3} {xep2 xen2} {xep1 xen1} {xcp xcn}
         {xmp3 xmn3} {xmp2 xmn2} {xmp1 xmn1}
     }
 
     # Join these nets with a metal1 bar between neighbouring contacts
-    variable bars {cl1 sp sn m1 m2 pup pdn1 pdn2 nup ndn1 ndn2}
+    variable bars {cl1 sp sn m1 m2 pup pdn2 nup ndn2}
 
     # Put pins on the left and right edges, and top pins at {column offset}
     variable side_pins {outp left outn left dp right dn right md right}
-    variable top_pins {clkc {2 -0.7} dl {13 0}}
+    variable top_pins {clkc {2 -0.7} dl {14 0}}
 
     variable gap 0.28
     variable margin_left 0.8
