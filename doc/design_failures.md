@@ -341,9 +341,76 @@ ss_cold. qp was left at 0.5 to 0.9 V while dp, driven by the forward inverter
 into its 10 fF bridge load, sat near 0.3 V: at 1.6 V and -40 C both of that
 inverter's devices are close to threshold about mid-rail, so the loop has
 almost no gain. A fix needs a low-Vt regenerative pair on qp and qn, switched
-on after dl and kept apart from dp's load. Still open in `signoff/pending`.
+on after dl and kept apart from dp's load. The detector now has one, as the
+notes below describe.
 
 The wider detector first broke Magic's full DRC, because the vss strap right
 of the detector then landed on the delay line's tap contacts. The strap was
-moved 0.2 um closer to the detector for that trial only.
+moved 0.2 um closer to the detector for that trial only. The core now places
+the strap from the detector's drawn width and opens the delay line's via1 row
+under it before the delay line is drawn, so that a wider detector moves both.
 
+**Latch enabled by dd alone.** The first regenerative latch on each side had
+its pull-down gated by dd only. In a transient of the detector's schematic at
+ss_cold, qn rose to only 0.7 V within the clear pulse and fell back, because
+dd falls one inverter after qd rises, late in the pulse, and until then the
+latch's pull-down fought the reset PMOS. An NMOS gated by clrb was added in
+series, so that the pull-down is off from the start of the pulse.
+
+**Keeper NMOS against the reset.** With the latch added, the old keeper
+inverters on dp and dn still pulled qp and qn down through the pulse, since dp
+and dn, with their 10 fF loads, fall only after qp and qn are well up. At
+ss_cold qn stopped near 1.07 V and fell back after the pulse. The keeper NMOS
+devices were removed. The keeper PMOS devices stay, to hold qp and qn high
+between the pulse and dl while the latch is open.
+
+**Slow complement node.** A complement inverter of 0.42/0.42 um (low Vt)
+could not charge the latch's gates on qpb in time, so at dl qp was first
+pulled low and then dragged back to mid-rail, and the settle time at a shift
+of 1 ps from the capture threshold was about 1.1 ns. A regular-Vt PMOS in that
+inverter gave a time constant of 112 to 123 ps at ss_cold in the same
+schematic transients, against about 60 ps with the low-Vt PMOS. The inverter
+is now low-Vt, with a PMOS of 1.5/0.35 um and an NMOS of 0.8/0.15 um.
+
+**Clear pulse loaded by the latch enables.** The extracted core with the
+latch enables on clrb and qd gave no capture at all at ss_cold. The clear
+pulse fell more slowly, so qd reached only 0.76 V before the pulse ended,
+dd stayed high and the keeper NMOS on qd pulled it back. The trim search
+stopped with "the inputs do not straddle the trip point". The NAND's two
+NMOS devices were widened from 1 to 1.5 um.
+
+**Charge left on the enable nodes.** With the pull-down ordered qp, dd
+enable, clrb enable, data NMOS, the node between qp and the dd enable held
+the last decision's level (near 0 V after a capture, near vdd less a
+threshold after a timeout) until dl and then shared it with qp. The
+detector's setup search in the mtbf bench found a capture at a 0.6 ps shorter
+margin than a timeout at ss_cold and stopped. Moving the data NMOS next to qp
+was not enough. In schematic transients the capture threshold after a capture
+still differed from that after a timeout by 1.5 ps at tt, and the model bench's
+setup search stopped in the same way at tt on the extracted core. Three
+causes were found and removed. The node below the data NMOS kept charge from
+the clear pulse, so an NMOS gated by qd (xbn4, xen4) now empties it from the
+pulse to dl. qp was still about 30 mV below vdd at dl after a capture, because
+dp falls late in the pulse and couples qp down, so the keeper PMOS was
+shortened from 1 to 0.35 um. qd was about 50 mV lower after a timeout than
+after a capture at ss_cold, because md falls in the pulse and couples qd down
+through the NOR's gates, so the qd keeper PMOS was shortened from 0.5 to
+0.15 um. In schematic transients the remaining difference is 0.05 ps at tt
+and 0.15 ps at ss_cold, and the model bench's setup searches pass at all
+three corners on the extracted core.
+
+**Bar across a contact.** One n-side pull-down device was listed with its
+source and drain swapped, so its bar ran over the other contact and shorted
+the two enable nodes. Magic's DRC passed. The extraction showed a transistor
+with its drain and source on one net, and the benches failed because the
+nets had lost their names. The device's ends were put in chain order.
+
+**Latch time constant on the extracted core.** The first extracted version,
+with 0.6 um devices in the clocked inverter and 1/0.6 um in the complement
+inverter, settled with a time constant of about 101 ps at ss_cold, against
+about 58 ps in the schematic transients. The extraction adds about 6 fF of
+wiring to qp and 2.6 fF to qpb, of which 0.9 fF couples qp to qpb. The
+clocked inverter was widened to 1 um, the complement inverter to 1.5/0.8 um,
+and the reset PMOS devices to 2 um so that qp and qn still pass 90 % of vdd
+within the pulse. Wider latches, up to 2/1.2 um, failed the clear at ss_cold
+in schematic transients, with qn stalling near 1.4 V as the pulse ended.

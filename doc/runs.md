@@ -229,6 +229,59 @@ waveforms show why the latch is slow. Near the flip, qp stops at about
 0.7 V once dl has cut the capture stack, and only the 0.42/1 um keepers
 move it on. The plot is `doc/latch_settle.png`.
 
+## Detector latch
+
+These runs are of the extracted core at commit 760a53f, whose detector has a
+clocked low-Vt latch on each side (qp against qpb, qn against qnb), closed
+from dl to the next clear pulse.
+
+The latch bench (`signoff sim signoff/ambit.toml latch --corner
+tt,ss_cold,ff_hot --samples 0 -j 3`) bisects the trip point at code 31 and
+then runs one staircase at the code of `benches/trim_pins.inc`, with 10 fF on
+dp, dn and md. It took 17 to 18 s of one core per corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim code | 15 | 20 | 12 |
+| Trip-point cycles with md below 90 % or dp, dn above 10 % of vdd in the hold | 0 of 5 | 0 of 5 | 0 of 5 |
+| Cycles at 0.9, 1.0, 1.1 times 4.6875 mV either side with the wrong output above 10 % | 0 of 6 | 0 of 6 | 0 of 6 |
+| Least clear margin, qp or qn at 90 % before clrb's end (ps) | 322 | 437 | 259 |
+
+The trim bench (`signoff sim signoff/ambit.toml trim --corner
+tt,ss_cold,ff_hot --samples 0 -j 3`, 75 to 80 s per corner) gave these
+figures. The boundary at 0.85 and 0.95 V common mode, a printed row, reached
+8.08 mV at tt.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code | 15 | 20 | 12 |
+| Boundary below and above (mV) | 5.08, 5.34 | 4.05, 4.29 | 4.76, 4.98 |
+| Largest deadline step (tau) | 0.357 | 0.242 | 0.364 |
+| Non-monotonic steps | 0 | 0 | 0 |
+
+The mtbf bench (`signoff sim signoff/ambit.toml mtbf --corner C --samples 0`,
+about 6 min per corner) measured the detector's setup time as 186.0 ps at
+ss_cold and 105.2 ps at tt, swept the shifts, and stopped at its own fit,
+which takes only the points that settle between half the resolve time and
+the resolve time. With the new latch no point settles that late. The time
+constant was fitted instead from its table `latch_settles.csv`, by a scratch
+script outside the project, as settle = -tau ln(shift0 - shift) + c over the
+captured points 0.05 to 40 ps from the threshold. The missed side gives no
+slope, because a latch left at its metastable point (near 0.8 V at ss_cold)
+already reads as a timeout through dp's inverter.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| Latch time constant (ps) | 47 | 65 to 70 |
+| Settle after dl at 1 ps from the threshold (ps) | 637 | 1070 |
+| rms residual (ps) | 1.1 to 1.4 | 2.2 to 6.6 |
+
+At ss_cold one point 19 fs past the threshold captured among missed points,
+and the fitted threshold moves by that much with the window. The model bench
+(`signoff sim signoff/ambit.toml model --corner tt,ss_cold,ff_hot -j 3`,
+4 min 21 s) passed its setup searches at every corner, with model_agreement
+0.10 to 0.33 mV.
+
 ## Not run yet
 
 CI has not been run on a two-core machine. The crossings of passives against
