@@ -9,14 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.mtbf import trimmed_code  # noqa: E402
+from benches.mtbf import DEADLINE_LOAD, DECISION_LOAD, trimmed_code  # noqa: E402
 from measure import boundary as bd  # noqa: E402
 from measure import latch  # noqa: E402
 
 WARMUP = 2
 DECIDED = 24e-3
 EDGE_SHARES = (0.9, 1.0, 1.1)
-WIRE_LOAD = "10f"
 EXTRA = {"clrb": "v(xcore.xdet_clrb)", "qp": "v(xcore.xdet_qp)", "qn": "v(xcore.xdet_qn)"}
 
 
@@ -59,14 +58,15 @@ def main():
     trip, _ = bd.find_trip(conditions, code=31, span=32e-3, points=7)
     progress("trip point %.3f mV, running the sequence at code %d" % (trip * 1e3, code))
 
-    # one staircase with the top's wire loads on the outputs
+    # one staircase with the top's loads on the outputs
     inputs, hold, signs = sequence(trip)
     deck, wave = bd.core_deck(conditions, "latch", [inputs[0]] * WARMUP + inputs, code, extra=EXTRA)
     text = deck.read_text()
     anchor = "xcore inp inn clkc t4 t3 t2 t1 t0 en dp dn md vdd 0 core\n"
     if anchor not in text:
         raise bd.MeasureError("the core deck's instance line was not found")
-    loads = "".join(f"cw{net} {net} 0 {WIRE_LOAD}\n" for net in ("dp", "dn", "md"))
+    loads = "".join(f"cw{net} {net} 0 {load}\n" for net, load in
+                    (("dp", DECISION_LOAD), ("dn", DECISION_LOAD), ("md", DEADLINE_LOAD)))
     deck.write_text(text.replace(anchor, anchor + loads))
     bd.run_deck(deck)
     waves = bd.read_wrdata(wave, bd.WAVE_NAMES + list(EXTRA))
