@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported the faults that they could
 show. A second reading of the plan and the specification added cases 14 to 16,
-and a review of the first whole-circuit design, its netlists, benches and CI
-waveforms, added cases 17 to 23.
+a review of the first whole-circuit design, its netlists, benches and CI
+waveforms, added cases 17 to 23, and a review of the decision path from the
+comparator through the detector and the sequencer to the DAC controls added
+cases 24 to 26.
 The table gives each failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Items marked open are listed in
 ``signoff/pending`` with the run that will cover them.
@@ -62,14 +64,12 @@ none, and the test or run that covers it. Items marked open are listed in
      - serious
      - The deadline rises at most 2 ns after clk at ss_cold, and the
        sequencer reads dp equal to dn as a timeout.
-     - adc_dc counts the sampling edges at which dp, dn or md sat between
-       logic levels (goal of zero). seq_bench sets dp equal to dn, both low
-       and both high, at each of the seven comparisons and checks the code
-       and the DAC controls against the reference model (row logic_bench).
-       The mtbf bench measures the latch on the extracted core (``make
-       mtbf``). Open: its time constant is 1.65 ns at ss_cold, so the MTBF is
-       about 14 us, which the datasheet states (``signoff/pending``,
-       latch_mtbf).
+     - adc_dc counts the comparisons in which dp, dn or md sat between logic
+       levels when the sequencer's flip-flops take them (goal of zero).
+       seq_bench sets dp equal to dn, both low and both high, at each of the
+       seven comparisons and checks the code and the DAC controls against the
+       reference model (row logic_bench). Case 24 gives the hold latch its
+       regeneration and its MTBF row.
    * - 6
      - A trim step from 15 to 16 whose low bits fall before the top bit rises
        passes through code 0, and every later comparison times out.
@@ -102,13 +102,13 @@ none, and the test or run that covers it. Items marked open are listed in
      - A falling-edge flop and a clkbuf_4 at ss_cold move the DAC controls to
        about 6.1 ns, so the DAC settles at 9.6 to 9.8 ns.
      - minor
-     - 1.2 ns from the falling clock edge to the DAC controls, as an output
+     - The DAC controls move by a time after the falling clock edge that the
+       timing budget sets from the DAC's settling (case 26), as an output
        delay of the flow and as the bridges' delay.
-     - The whole-converter benches set the sequencer's delay so that the DAC
-       controls move 1.2 ns after the edge at ss_cold, and seq_flow holds the
-       routed sequencer to the same 1.2 ns (row logic_setup_slack). Open: at
-       the slow Liberty corner the controls leave 1.8 to 2.1 ns after the
-       edge.
+     - The whole-converter benches move the controls at budget_control after
+       the edge, and seq_flow holds the routed sequencer to it (row
+       logic_setup_slack). The sampler bench holds the DAC's settling to its
+       allotment (row dac_settle_budget).
    * - 10
      - Read literally, the timeout rule codes the band at +h above the region
        that reads 110.
@@ -174,11 +174,11 @@ none, and the test or run that covers it. Items marked open are listed in
      - dp, dn and md may be valid only 4.5 ns after clk and clear at 5.3 ns,
        which a generic 2 ns input delay in the flow does not constrain.
      - serious
-     - The flow constrains dp, dn and md to arrive 4.5 ns after the rising
-       edge and to hold for the decision hold that adc_dc measures (case 19),
-       with the clock tree propagated.
-     - seq_flow (rows logic_setup_slack and logic_hold_slack). Open: the
-       setup slack at the slow Liberty corner.
+     - The flow constrains dp, dn and md to arrive by the time the
+       sequencer's flip-flops need them (budget_need, case 26) and to hold for
+       the decision hold that adc_dc holds as a row (case 19), with the clock
+       tree propagated.
+     - seq_flow (rows logic_setup_slack and logic_hold_slack).
    * - 17
      - The sequencer held trk high while en was low, so the boosted sampler
        gates floated. At ff_hot gp rose from -0.25 V to 0.97 V in 1 us and to
@@ -242,3 +242,71 @@ none, and the test or run that covers it. Items marked open are listed in
      - ``make crossings`` (the eight vertices) and ``make drift`` (the
        boundary at a fixed code over supply and temperature), recorded in
        ``doc/runs.md``.
+   * - 24
+     - Once dl cut the capture stack, only the detector's 0.42/1 um keepers
+       moved qp and qn, and at 1.6 V and -40 C its forward inverter has almost
+       no gain about mid-rail. The hold latch settled with a time constant of
+       1.65 ns at ss_cold. In CI's adc_dc at ss_cold the comparison whose clock
+       rose at 690.1 ns left dn crawling from 0.24 V to 0.90 V between 2.0 and
+       4.0 ns after the edge, and it settled only 4.6 ns after it.
+     - blocker
+     - Each side regenerates against a complement of its own (qp against qpb,
+       qn against qnb) through a clocked low-Vt inverter that is on from dl to
+       the next clear pulse. A pair across qp and qn would be balanced at
+       every timeout, since both are still high at dl, and would erase the
+       middle level, so there is none. The MTBF is taken for the worst input
+       that you can hold: a DC input on a band edge at trim code 29, where dl
+       comes latest and the comparator's own noise sets how densely the
+       decisions fall about the deadline.
+     - The latch bench at every corner: md high with dp and dn low at the trip
+       point (row latch_hold), the wrong side never above a tenth of vdd at
+       and about the band edges (row latch_wrong_side), and qp and qn back at
+       vdd within the clear pulse (row latch_clear). The mtbf bench at every
+       corner on the extracted core (row latch_mtbf, at least 10 years, with
+       the full-scale sine beside it in row latch_mtbf_sine).
+   * - 25
+     - dp reached the D inputs of bits, sp and sn, and md those of timed_out,
+       lsb and cmp_en, all at one falling edge. A dp between levels at that
+       edge could be read as 1 by one flip-flop and 0 by another, so the DAC
+       switched one way while the code recorded the other, and the code was
+       wrong by that comparison's weight. The bench's bridge has one
+       threshold, so no bench could show it.
+     - serious
+     - The DAC-control flip-flops sample the decisions: sp[6-k] takes dp and
+       sn[6-k] takes dn in comparison k only, so a timeout (both low) leaves
+       both groups on vref. Two flip-flops take dp and dn in comparison 7, and
+       one takes md. The code is assembled from those registers at the next
+       rising edge, and sp and sn drive the DAC straight from their
+       flip-flops.
+     - seq_bench applies each of the eight combinations of dp, dn and md at
+       each comparison and checks that the code is that of a clean outcome
+       and that the DAC controls agree with a recorded decision (row
+       logic_bench). seq_samplers counts, on the netlist that Yosys
+       synthesises, the flip-flops that sample each decision at one edge (row
+       decision_samplers, exactly one), and
+       ``tests/faults/decision_sampled_twice.patch`` plants a second one.
+   * - 26
+     - The flow took dp, dn and md as valid 4.5 ns after the rising edge and
+       held the DAC controls to 1.2 ns after the falling edge, both plan
+       figures, while dl comes 1.23 ns after clkc at ss_cold. The setup slack
+       missed by 0.95 ns. adc_dc at ss_cold with the controls at 2.1 ns saw one
+       undecided edge and a decision hold of 2.17 ns, which was the
+       keeper-only latch still resolving 2.17 ns after the sampling edge
+       (``doc/runs.md``).
+     - serious
+     - One timing budget, ``benches/budget.inc``, is read by the flow's
+       constraints, the converter benches' bridges, the mtbf bench, adc_dc's
+       post and the sampler bench. It is anchored at dl for code 29 at
+       ss_cold and at the time that the routed flip-flops need a decision
+       (the falling edge, plus the clock tree's latency, less setup and the
+       input path), and its resolution time is the difference. The DAC
+       controls move by budget_control after the falling edge, and the DAC's
+       settling at ss_cold, which the budget allots, ends before the next clkc
+       rise.
+     - adc_dc gates the latest time at which dp, dn or md leaves 10 to 90 % of
+       vdd against budget_need at every corner (row decision_settle), the
+       mtbf bench gates dl at code 29 against budget_deadline (row
+       deadline_budget), the sampler bench gates the DAC's settling against
+       its allotment (row dac_settle_budget), and seq_flow times the routed
+       sequencer against the budget (rows logic_setup_slack and
+       logic_hold_slack).
