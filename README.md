@@ -168,7 +168,7 @@ Two commands cover normal use:
 | `make drift` | the boundary at the code trimmed at tt, 1.8 V and 27 C, with supply and temperature moved |
 | `make halfstep` | trim, adc_dc and the model bench at the default and at half the time step |
 | `make flow` | the seq_flow bench outside signoff, into `build/flow` |
-| `make mtbf` | the decision latch's time constant and MTBF at ss_cold on the extracted core, and `doc/latch_settle.png` |
+| `make mtbf` | the mtbf bench at every corner, and `doc/latch_settle.png` from its ss_cold run |
 | `make plots` | the datasheet's model plots in `doc/` from the model runs of `make test` |
 
 ## Benches
@@ -178,14 +178,16 @@ Two commands cover normal use:
 | trim | command on the core | trim code, boundary below and above the trip point, whether both are in the 2.3 to 7.0 mV window, deadline step over tau, non-monotonic steps, boundary at 0.85 and 0.95 V common mode |
 | offset | command on the core | comparator trip point with the deadline at its longest |
 | core_count | command on the core | device count of the core |
-| sampler | deck on the sampler and both DAC halves | Ron spread, pedestal, tracking time constant, top-plate parasitic, DAC settling and gain error |
-| adc_dc | deck and post on the whole converter | code error of 10 DC inputs and the first conversion after enable, band-centre errors, eoc errors, undecided sampling edges, the middle band's half-width, the decision hold after the sampling edge |
+| sampler | deck on the sampler and both DAC halves | Ron spread, pedestal, tracking time constant, top-plate parasitic, DAC settling against its allotment in the timing budget, and gain error |
+| adc_dc | deck and post on the whole converter | code error of 10 DC inputs and the first conversion after enable, band-centre errors, eoc errors, comparisons whose decision is between levels when the flip-flops take it, the latest settling of dp, dn and md against the timing budget, the middle band's half-width, the decision hold after the sampling edge |
 | adc_idle | deck and post on the whole converter | error of the conversions that follow 20 us with en low, after the offset is removed |
 | adc_sine | deck and post on the whole converter | SNDR of 32 coherent near-Nyquist conversions, power |
 | adc_mode | deck and post on the whole converter | error of the conversions in flight while the trim changes and en falls, eoc after disable |
 | model | command on the core, the sampler and the DAC, then the Python model | the model's SNDR, DNL, INL, trim code and boundary, the transistors' trim code and boundary from the model's code, their difference, the detector's setup time and the noise estimate |
-| mtbf | command on the core, run by `make mtbf` only | the decision latch's time constant, the time from dl to the sampling edge, and the MTBF |
-| seq_bench | command on the sequencer RTL in Verilator | output samples, after every clock edge, that differ from the clock-level model in `measure/seqref.py` |
+| latch | command on the core | cycles at the trip point whose md falls or whose dp or dn rises, cycles about the band edges whose wrong side rises above a tenth of vdd, and the margin by which qp and qn return to vdd inside the clear pulse |
+| mtbf | command on the core | at trim code 29: the hold latch's time constant and aperture, dl after the clk pin, the time it leaves the latch to resolve before the sequencer's flip-flops need the decision, the comparator's time constant and noise estimate, and the MTBF for a DC input held on a band edge and for a full-scale sine |
+| seq_bench | command on the sequencer RTL in Verilator | output samples, after every clock edge, that differ from the clock-level model in `measure/seqref.py`, and directed frames with every combination of dp, dn and md at each comparison whose code or DAC controls are not those of a clean outcome |
+| seq_samplers | command on the sequencer's netlist from Yosys | the most flip-flops that sample one of dp, dn and md at one clock edge, over random frames |
 | seq_reset | command on the sequencer RTL in Icarus | output pins still unknown after power-up with en held low as the pin table asks |
 
 ## Model
@@ -202,12 +204,26 @@ It then runs the transistors' trim from the model's code and compares the two
 boundaries at the transistors' code. The comparator noise is an estimate from
 `.noise`. `model/README.md` gives the equations and the parameters.
 
-Four planted faults are patches in `tests/faults/`, each applied by `signoff
+Five planted faults are patches in `tests/faults/`, each applied by `signoff
 run` to a copy: a fine trim bit swap in the delay line's schematic and layout
 (caught by delay_monotonic), crossed comparator outputs in the layout (caught
 by LVS in `signoff/core.toml`), a DAC unit missing from the 32-unit group
-(caught by model_dnl), and the literal timeout rule in the sequencer (caught by
-logic_bench).
+(caught by model_dnl), the literal timeout rule in the sequencer (caught by
+logic_bench), and a second flip-flop sampling dp in the sequencer (caught by
+decision_samplers).
+
+## Timing budget
+
+`benches/budget.inc` holds the decision path's timing in one place. The flow's
+constraints, the converter benches' bridges, the mtbf bench, adc_dc's post and
+the sampler bench all read it, so none can drift from the others. Its anchors
+are measured: dl at code 29 at ss_cold (the mtbf bench holds the circuit to it
+at every corner, row deadline_budget), and the time at which the routed
+sequencer's flip-flops need a decision, from seq_flow's slow corner. The
+difference is the time that the detector's hold latch has to resolve, which
+the MTBF uses. The DAC controls move by budget_control after the falling clock
+edge, and the DAC's settling at ss_cold, which the sampler bench holds to its
+allotment, must end before the next clkc rise.
 
 ## Layout of the repository
 
