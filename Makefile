@@ -48,7 +48,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Decision timing at the default and at half the largest step, at tt
+# Decision timing at the default and at half the largest step, at tt and for the MTBF at ss_cold
 halfstep: rtl
 	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 --out build/halfstep/trim_full
 	$(SIGNOFF) sim signoff/ambit.toml trim --corner tt --samples 0 --at tran_step=100e-12 --out build/halfstep/trim_half
@@ -56,6 +56,8 @@ halfstep: rtl
 	$(SIGNOFF) sim signoff/ambit.toml adc_dc --corner tt --at tran_step=25e-12 --out build/halfstep/half
 	$(SIGNOFF) sim signoff/ambit.toml model --corner tt --out build/halfstep/model_full
 	$(SIGNOFF) sim signoff/ambit.toml model --corner tt --at tran_step=100e-12 --out build/halfstep/model_half
+	$(SIGNOFF) sim signoff/ambit.toml mtbf --corner ss_cold --out build/halfstep/mtbf_full
+	$(SIGNOFF) sim signoff/ambit.toml mtbf --corner ss_cold --at tran_step=100e-12 --out build/halfstep/mtbf_half
 
 # Converter benches with the reference behind 0.5 ohm and a 2 nH bond wire
 vref: rtl
