@@ -88,9 +88,27 @@ SAMPLER_TABLES = [
 ]
 
 
+def anchor_includes(lines, folder):
+    """Lines of a deck with each relative .include made absolute from the deck's own folder.
+
+    The copy of a deck runs in another folder, where a relative include would
+    not be found.
+    """
+    anchored = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            path = Path(folder) / words[1]
+            if not path.is_file():
+                raise bd.MeasureError(f"include file {path} not found")
+            line = f".include {path}"
+        anchored.append(line)
+    return anchored
+
+
 def sampler_figures(conditions):
     """Run the sampler bench on the corner's netlist and read its figures and tables."""
-    text = (ROOT / "benches/sampler.sp").read_text().splitlines()
+    text = anchor_includes((ROOT / "benches/sampler.sp").read_text().splitlines(), ROOT / "benches")
     kit = bd.kit_subcircuit(bd.kit_path(), conditions.folder, "sky130_fd_sc_hd__buf_4")
     deck = [text[0], f".include {conditions.header}", f".include {conditions.netlist}", f".include {kit}",
             f".include {conditions.kit_cells}"]

@@ -10,7 +10,7 @@ source [file join $layout_dir common.tcl]
 
 namespace eval core {
     namespace import ::layout::*
-    variable gap 3.0
+    variable gap 2.9
     variable strap 1.0
     variable track 0.6
     variable channel_clear 1.0
@@ -186,7 +186,7 @@ proc draw_core {} {
     set rx1 $strap_x
     set rx2 [expr {$rx1 + $strap}]
     if {$lx2 < $rx2 + 1.0} {
-        error "core: the delay line must reach past the vss strap right of the detector"
+        error "core: the delay line, ending at $lx2 um, must reach past the vss strap right of the detector, ending at $rx2 um"
     }
     core::rect m1 [expr {$ex2 - 0.5}] $ey1 $rx2 $ey2
     core::stack13 $rx1 $ey1 $rx2 $ey2

@@ -14,20 +14,18 @@ namespace eval detector {
         xcln2 {n 1.5  0.15 cl1  cd   vss}
         xcdn  {n 0.42 1.5  vss  clkc cd}
 
-        xap   {plvt 1.5 0.35 vdd  qp   qpb}
-        xan   {nlvt 0.8 0.15 vss  qp   qpb}
-        xbp1  {plvt 1   0.35 vdd  qpb  pup}
-        xbn1  {nlvt 1   0.15 qp   qpb  pdn1}
-        xbp2  {p 1    0.15 pup  qd   qp}
-        xbn2  {n 1    0.15 pdn1 dd   pdn2}
-        xkp   {p 0.42 0.35 qp   dp   vdd}
-        xbn3  {n 1    0.15 pdn2 clrb vss}
-        xbn4  {n 0.42 0.15 pdn1 qd   vss}
-        xfp   {p 1    0.15 vdd  qp   dp}
-        xfn   {n 0.5  0.15 vss  qp   dp}
-        xrp   {p 2    0.15 qp   clrb vdd}
+        xap   {plvt 3   0.35 vdd  qp   qpb}
+        xan   {nlvt 1.6 0.15 vss  qp   qpb}
+        xbp1  {plvt 3   0.35 vdd  qpb  pup}
+        xbn1  {nlvt 3   0.15 qp   qpb  foot}
+        xbp2  {p 3    0.15 pup  qd   qp}
         xsp1  {n 1    0.15 qp   outp sp}
+        xkp   {p 0.42 0.35 qp   dp   vdd}
         xsp2  {n 1    0.15 sp   qd   vss}
+        xfp   {p 3    0.15 vdd  qp   dp}
+        xfn   {n 1    0.15 vss  qp   dp}
+        xrp   {p 2    0.15 qp   clrb vdd}
+        xfe   {n 0.42 0.15 foot qd   vss}
 
         xkdp  {p 0.42 0.15 vdd  dd   qd}
         xrd   {p 2    0.15 qd   clrb vdd}
@@ -35,21 +33,25 @@ namespace eval detector {
         xkdn  {n 0.42 0.5  vss  dd   qd}
         xsd   {n 1.5  0.15 qd   dl   vss}
         xdin  {n 0.84 0.15 vss  qd   dd}
+        xel1p {p 0.42 0.15 vdd  dl   dlb}
+        xel1n {n 0.42 0.15 vss  dl   dlb}
+        xel2p {p 1.5  0.15 vdd  dlb  de}
+        xel2n {n 0.5  0.15 vss  dlb  de}
+        xft   {n 3    0.15 foot de   vss}
 
         xrn   {p 2    0.15 vdd  clrb qn}
-        xsn2  {n 1    0.15 vss  qd   sn}
-        xsn1  {n 1    0.15 sn   outn qn}
-        xgp   {p 1    0.15 dn   qn   vdd}
-        xgn   {n 0.5  0.15 dn   qn   vss}
+        xfc   {n 1    0.15 vss  clrb hold}
+        xfh   {n 1    0.15 hold dd   foot}
+        xgp   {p 3    0.15 dn   qn   vdd}
+        xgn   {n 1    0.15 dn   qn   vss}
         xhp   {p 0.42 0.35 vdd  dn   qn}
-        xen3  {n 1    0.15 vss  clrb ndn2}
-        xen4  {n 0.42 0.15 vss  qd   ndn1}
-        xep2  {p 1    0.15 qn   qd   nup}
-        xen2  {n 1    0.15 ndn2 dd   ndn1}
-        xep1  {plvt 1   0.35 nup  qnb  vdd}
-        xen1  {nlvt 1   0.15 ndn1 qnb  qn}
-        xcp   {plvt 1.5 0.35 qnb  qn   vdd}
-        xcn   {nlvt 0.8 0.15 qnb  qn   vss}
+        xsn2  {n 1    0.15 vss  qd   sn}
+        xep2  {p 3    0.15 qn   qd   nup}
+        xsn1  {n 1    0.15 sn   outn qn}
+        xep1  {plvt 3   0.35 nup  qnb  vdd}
+        xen1  {nlvt 3   0.15 foot qnb  qn}
+        xcp   {plvt 3   0.35 qnb  qn   vdd}
+        xcn   {nlvt 1.6 0.15 qnb  qn   vss}
 
         xmp3  {p 1.5  0.15 md   qd   m2}
         xmp2  {p 1.5  0.15 m2   dn   m1}
@@ -60,23 +62,24 @@ namespace eval detector {
     }
 
     # Order the columns left to right as {pmos nmos ?width?}, "-" leaving a place empty.
-    # The p side (xap to xsp2) and the n side (xsn2 to xcp) mirror about xsd,
-    # so xdip takes the width of the keeper column.  Series devices sit in neighbouring
+    # The latch devices of the p side (xap to xrp) and the n side (xrn to xcp)
+    # mirror about the deadline flag and the shared latch enables, so xdip takes
+    # the width of the keeper column.  Series devices sit in neighbouring
     # columns, so that a bar joins them.
     variable columns {
         {xclp1 xcln1} {xclp2 xcln2} {xcdp xcdn}
-        {xap xan} {xbp1 xbn1} {xbp2 xbn2} {xkp xbn3} {- xbn4} {xfp xfn} {xrp xsp1} {- xsp2}
-        {xkdp xkdn} {xrd xsd} {xdip xdin 1.08}
-        {- xsn2} {xrn xsn1} {xgp xgn} {- xen4} {xhp xen3} {xep2 xen2} {xep1 xen1} {xcp xcn}
+        {xap xan} {xbp1 xbn1} {xbp2 xsp1} {xkp xsp2} {xfp xfn} {xrp xfe}
+        {xkdp xkdn} {xrd xsd} {xdip xdin 1.08} {xel1p xel1n} {xel2p xel2n} {- xft} {- xfc}
+        {xrn xfh} {xgp xgn} {xhp xsn2} {xep2 xsn1} {xep1 xen1} {xcp xcn}
         {xmp3 xmn3} {xmp2 xmn2} {xmp1 xmn1}
     }
 
     # Join these nets with a metal1 bar between neighbouring contacts
-    variable bars {cl1 sp sn m1 m2 pup pdn2 nup ndn2}
+    variable bars {cl1 sp sn m1 m2 pup nup hold}
 
     # Put pins on the left and right edges, and top pins at {column offset}
     variable side_pins {outp left outn left dp right dn right md right}
-    variable top_pins {clkc {2 -0.7} dl {14 0}}
+    variable top_pins {clkc {2 -0.7} dl {15 0}}
 
     variable gap 0.28
     variable margin_left 0.8
@@ -135,6 +138,23 @@ proc detector::plan {} {
     variable width
     variable landings
     variable placed
+
+    # Place every listed device exactly once
+    set listed {}
+    foreach column $columns {
+        foreach name [lrange $column 0 1] {
+            if {$name ne "-"} {lappend listed $name}
+        }
+    }
+    foreach {name device} $devices {
+        set count [llength [lsearch -all -exact $listed $name]]
+        if {$count != 1} {
+            error "detector: device $name is in $count columns"
+        }
+    }
+    if {[llength $listed] != [dict size $devices]} {
+        error "detector: the columns name a device that is not listed"
+    }
 
     # Draw each device size once
     foreach {name device} $devices {
