@@ -2,7 +2,7 @@
 
 * Codes found by the trim bench on the extracted core at each corner, picked
 * here by supply
-.param trim_code = {vdd < 1.7 ? 21 : vdd > 1.9 ? 14 : 18}
+.param trim_code = {vdd < 1.7 ? 22 : vdd > 1.9 ? 15 : 19}
 
 * Drive each pin through 1 kohm
 vt4 t4_src 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}

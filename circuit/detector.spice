@@ -28,12 +28,12 @@ xkdn qd dd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * which are both still high at a timeout, so it cannot erase the middle level.
 * The pull-down shares its enables with the n side, as only one side can
 * regenerate low.
-xrp qp clrb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts qp and the latch's drains past 90 % of vdd within the pulse
+xrp qp clrb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts qp to vdd well within the pulse, though xbn1 ties it to the foot until qpb falls
 xsp1 qp outp sp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate keeps the comparator load light
 xsp2 sp qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack outruns the keeper PMOS
 xfp dp qp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts dp's wire and sequencer load as soon as qp resolves low
 xfn dp qp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip point near the latch's metastable level
-xkp qp dp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper holds qp high until dl, and is short so qp is back at vdd by then whatever the last decision
+xkp qp dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper holds qp high until dl, and is wide so clrb's kick above vdd has bled off by then whatever the last decision
 xap qpb qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt for gain at 1.6 V and -40 C, wide so that the loop's gain outweighs the wiring on qp and qpb
 xan qpb qp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ low-Vt, sets qpb's trip near mid-rail with xap
 xbp1 pup qpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt, sets the latch time constant with xap and xbn1
@@ -41,12 +41,12 @@ xbp2 qp qd pup vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 xbn1 qp qpb foot vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt, as xbp1, next to qp so that no enable node shares charge with qp at dl
 
 * n side
-xrn qn clrb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrp
+xrn qn clrb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrp
 xsn1 qn outn sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
 xsn2 sn qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp2
 xgp dn qn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfp
 xgn dn qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xfn
-xhp qn dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xkp
+xhp qn dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xkp
 xcp qnb qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xap
 xcn qnb qn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ as xan
 xep1 nup qnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xbp1

@@ -20,11 +20,11 @@ namespace eval detector {
         xbn1  {nlvt 3   0.15 qp   qpb  foot}
         xbp2  {p 3    0.15 pup  qd   qp}
         xsp1  {n 1    0.15 qp   outp sp}
-        xkp   {p 0.42 0.35 qp   dp   vdd}
+        xkp   {p 1    0.35 qp   dp   vdd}
         xsp2  {n 1    0.15 sp   qd   vss}
         xfp   {p 3    0.15 vdd  qp   dp}
         xfn   {n 1    0.15 vss  qp   dp}
-        xrp   {p 2    0.15 qp   clrb vdd}
+        xrp   {p 3    0.15 qp   clrb vdd}
         xfe   {n 0.42 0.15 foot qd   vss}
 
         xkdp  {p 0.42 0.15 vdd  dd   qd}
@@ -39,12 +39,12 @@ namespace eval detector {
         xel2n {n 0.5  0.15 vss  dlb  de}
         xft   {n 3    0.15 foot de   vss}
 
-        xrn   {p 2    0.15 vdd  clrb qn}
+        xrn   {p 3    0.15 vdd  clrb qn}
         xfc   {n 1    0.15 vss  clrb hold}
         xfh   {n 1    0.15 hold dd   foot}
         xgp   {p 3    0.15 dn   qn   vdd}
         xgn   {n 1    0.15 dn   qn   vss}
-        xhp   {p 0.42 0.35 vdd  dn   qn}
+        xhp   {p 1    0.35 vdd  dn   qn}
         xsn2  {n 1    0.15 vss  qd   sn}
         xep2  {p 3    0.15 qn   qd   nup}
         xsn1  {n 1    0.15 sn   outn qn}

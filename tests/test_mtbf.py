@@ -156,7 +156,7 @@ def test_fit_fails_without_points_near_the_threshold():
 
 def test_trimmed_code_follows_the_pins_file(tmp_path):
     print("reading the trim code rule by supply")
-    assert [mtbf.trimmed_code(vdd) for vdd in (1.6, 1.8, 1.95)] == [21, 18, 14]
+    assert [mtbf.trimmed_code(vdd) for vdd in (1.6, 1.8, 1.95)] == [22, 19, 15]
     garbled = tmp_path / "trim_pins.inc"
     garbled.write_text(".param trim_code = 14\n")
     with pytest.raises(bd.MeasureError):
