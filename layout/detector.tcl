@@ -63,9 +63,10 @@ namespace eval detector {
 
     # Order the columns left to right as {pmos nmos ?width?}, "-" leaving a place empty.
     # The latch devices of the p side (xap to xrp) and the n side (xrn to xcp)
-    # mirror about the deadline flag and the shared latch enables, so xdip takes
-    # the width of the keeper column.  Series devices sit in neighbouring
-    # columns, so that a bar joins them.
+    # mirror each other about the deadline flag and the shared latch enables,
+    # and xdip takes the width of the keeper column.  Series devices sit in
+    # neighbouring columns, so that a bar joins them.  The dl pin drops over
+    # xfc, whose column has no PMOS and whose NMOS has no stub to the channel.
     variable columns {
         {xclp1 xcln1} {xclp2 xcln2} {xcdp xcdn}
         {xap xan} {xbp1 xbn1} {xbp2 xsp1} {xkp xsp2} {xfp xfn} {xrp xfe}

@@ -346,6 +346,11 @@ capture, with 3 ps of guard.
 printed figure gain_error_lsb made the deck runner report an ngspice error. The
 runner now skips lines of the form `name = number` when it looks for errors.
 
+**Sampler deck's include lost in the copy.** The model bench copies
+`benches/sampler.sp` into its run folder, where the deck's `.include
+budget.inc` was not found, so the bench stopped before its first figure. The
+copy now gets every relative include made absolute from `benches/`.
+
 ## Sequencer timing
 
 **Setup at the slow Liberty corner.** The routed sequencer missed setup by
@@ -466,3 +471,57 @@ clocked inverter was widened to 1 um, the complement inverter to 1.5/0.8 um,
 and the reset PMOS devices to 2 um so that qp and qn still pass 90 % of vdd
 within the pulse. Wider latches, up to 2/1.2 um, failed the clear at ss_cold
 in schematic transients, with qn stalling near 1.4 V as the pulse ended.
+
+**Latch closed late and dp driven weakly.** On the extracted core of commit
+760a53f the mtbf bench fitted 65 ps at ss_cold, and dp settled 1.35 ns after
+dl for a decision 1 ps inside the capture threshold, so the MTBF was
+2.7e-5 years. At that threshold qd crossed mid-rail 105 ps after dl and dd
+298 ps after it. The clocked inverter's pull-down, gated by dd, was off for
+those 300 ps, while its pull-up alone dragged qp back towards the metastable
+level. Once qp had resolved, dp's 1/0.5 um inverter took about 800 ps from 10
+to 90 % of vdd into its 26 fF load. The latch itself was slowed by its
+wiring. With qp held and then released, enables static, its time constant
+was 38 ps in the schematic and 62 ps with the extracted wiring capacitance
+added: 6.7 fF on qp and 2.8 fF on qpb, of which 0.9 fF lies between them.
+The pull-down is now closed a gate delay after dl, dp's inverter is 3/1 um,
+and the latch devices are wide enough to outweigh their wiring (xap 3/0.35,
+xan 1.6, xbp1 3/0.35, xbp2 and xbn1 3 um).
+
+**dp buffered from qpb.** Driving dp through two inverters from qpb, to take
+the output stage off qp, fitted 61 ps against 52 ps with one inverter on qp
+in schematic transients with the drawn wiring of 760a53f. The first
+inverter's gate loads qpb, the lighter of the two latch nodes. The output
+inverter stays on qp.
+
+**Deadline load.** The first drawn version gave each side its own 3 um
+pull-down enable on dl and widened xsd to 3 um. It fitted 45.7 ps and
+2.0e5 years at ss_cold, but the trim bench found dl at code 8 2.4 ps earlier
+than at code 7 (delay_monotonic 1). The delay line's fine steps grow with
+dl's load, so eight of them outgrew a coarse stage. In sweeps of the
+schematic core with drawn wiring the step from code 7 to 8 was +21 ps with
+the old detector, +13 ps with the new dl wiring alone, and -7 ps with the new
+gates as well. The two sides now share one foot, since only one side can
+regenerate low. xft pulls the foot low two inverters after dl, xsd is back
+at 1.5 um, and dl drives only one more minimum inverter than before. The
+step is now +10.9 ps at ss_cold, +20.5 ps at tt and +19.4 ps at ff_hot.
+
+**Reset finished late with a shared foot.** With the shared foot, the model
+bench's setup search on the n side stopped at ss_cold with "a capture at a
+shorter margin than a miss". After a capture, xrn had to charge qn and, through
+xen1, the foot against xfe, so qn reached vdd only as the clear pulse ended.
+clrb's rising edge then lifted qn less than after a timeout, and qn entered
+the next decision 14 mV lower. In scratch transients of the schematic with
+the drawn wiring, the capture threshold after a capture lay 1.6 ps below that
+after a timeout. A 3 um reset PMOS alone left 0.9 ps and 1 um keepers alone
+0.6 ps. With both the difference is 0.02 ps on the n side and 0.17 ps on the
+p side at ss_cold and 0.16 ps at tt. Gating xfe by clrb instead of qd, so
+that the foot floats in the pulse, left the foot at 0.39 V at the next
+decision and qn 22 mV lower, and was not kept.
+
+**A device left out of the columns.** LVS of the detector with the shared foot
+found one NMOS missing. xel2n was in the device list but in no column, and
+the generator drew only the columns. The plan now stops unless every listed
+device is in exactly one column. In the same layout the dl pin had been put
+over xrd and xsd, and its metal2 pad met xrd's drain stub, which shorted dl
+to qd. The pin now sits over a column with no PMOS, whose NMOS has a rail and
+a bar on its sides.

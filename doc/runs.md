@@ -312,6 +312,82 @@ and the fitted threshold moves by that much with the window. The model bench
 4 min 21 s) passed its setup searches at every corner, with model_agreement
 0.10 to 0.33 mV.
 
+## Decision latch MTBF, second pass
+
+The detector of commit 0b4e1c2 closes each side's latch through a foot that
+both sides share, pulled low two inverters after dl. Its latch devices are 3 um
+wide, dp and dn are driven by 3/1 um inverters, and the keepers and reset
+devices are 1/0.35 um and 3 um. These runs are of its extracted core.
+
+The mtbf bench (`signoff sim signoff/ambit.toml mtbf --corner
+tt,ss_cold,ff_hot --samples 0 -j 3`, 5 to 6 min per corner) gave the
+following. s1 is the settle time of a decision 1 ps inside the capture
+threshold, read from the bench's `latch_settles.csv`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Detector setup time (ps) | 186.6 | 269.1 | 156.4 |
+| dl at code 29 after the clk pin, resolve time (ns) | 1.420, 3.330 | 2.062, 2.688 | 1.190, 3.560 |
+| Latch time constant tau_latch (ps) | 31.0 | 37.6 | 32.0 |
+| Aperture T0 (ps) | 2.84e5 | 9.18e7 | 3.62e4 |
+| s1 (ps) | 390 | 652 | 294 |
+| Comparator tau (ps), noise estimate (uV) | 91.3, 273 | 168.2, 177 | 65.0, 354 |
+| MTBF, DC input on a band edge (years) | 7.8e27 | 5.6e9 | 2.1e30 |
+| MTBF, full-scale sine (years) | 1.1e29 | 1.2e11 | 2.3e31 |
+| Points fitted, rms residual (ps) | 28, 10.4 | 12, 20.7 | 28, 15.1 |
+
+At ss_cold the points within about 0.03 ps of the threshold settle in 805 to
+843 ps whatever their distance from it, because the simulator's tolerances
+set the smallest imbalance there. They flatten the fit. Between 0.1 and 2 ps
+from the threshold the settle time falls by 44 ps for each factor e, and with
+that slope and s1 the MTBF at ss_cold would be about 3e6 years, a figure
+worked out by hand from the same table.
+
+The trim bench (`... trim --corner tt,ss_cold,ff_hot --samples 0 -j 3`,
+103 to 121 s per corner) trimmed to codes 19, 22 and 15, now in
+`benches/trim_pins.inc`. The boundaries are 4.07 and 4.75 mV at tt, 4.55 and
+5.02 mV at ss_cold, and 4.78 and 5.31 mV at ff_hot. The largest deadline step
+is 0.306, 0.237 and 0.371 tau, and no step goes backwards. The smallest coarse
+step, from code 7 to 8 at ss_cold, is +10.9 ps. The printed boundary at 0.85
+and 0.95 V common mode reached 6.88, 7.61 and 8.08 mV. The latch bench
+(`... latch --corner tt,ss_cold,ff_hot --samples 0 -j 3`) found no hold
+violation and no wrong-side cycle, with clear margins of 293, 389 and 234 ps.
+`signoff run signoff/core.toml` passed, with 144 devices and 0 Magic DRC
+errors.
+
+The model bench (`... model --corner ss_cold --samples 0`, then `--corner
+tt,ff_hot -j 2`, about 4 min per corner) found every setup time it searched
+for. model_agreement is 0.67 mV at tt, 0.95 mV at ss_cold and 0.68 mV at
+ff_hot, against 0.33 to 0.48 mV before, with the model's bands wider than the
+transistors' on both sides at tt and ff_hot and below the trip point at
+ss_cold. The setup times measured at neighbouring codes differ by up to 21 ps
+at ss_cold (263.7 ps at code 23, 284.4 ps at code 24). The model's SNDR is
+48.5, 48.4 and 48.6 dB.
+
+The attempts below are at ss_cold. The schematic rows ran the mtbf bench on
+the schematic core flattened into one subcircuit, with the wiring capacitance
+of an extraction added, by a scratch script outside the project.
+`signoff sim ... mtbf --schematic` stops with "no comparator device on clkc
+in the core", since the schematic keeps the comparator as a subcircuit. On
+the 760a53f core this scratch netlist reproduced the setup time (187.2 ps
+against 187.3 ps) and s1 (1351 ps against 1352 ps) of the extraction, but
+its fits of tau scatter by up to 10 ps.
+
+| Attempt | Netlist | tau_latch (ps) | s1 (ps) | T0 (ps) | MTBF (years) |
+|---|---|---|---|---|---|
+| Commit 760a53f | extracted | 65.4 | 1352 | 1.9e9 | 2.7e-5 |
+| Pull-down also enabled by dl (1 um a side), xsd 3 um, dp inverter 3/1 um | schematic, 760a53f wiring | 52.5 | 728 | 2.3e6 | 354 |
+| As above, dp driven from qpb through two inverters | schematic, 760a53f wiring | 61.0 | 717 | 2.6e5 | 2.6 |
+| dp inverter on qp, complement inverter 3/1.6 um, clocked inverter and dl enable 2 um | schematic, 760a53f wiring | 44.2 | 620 | 2.5e6 | 3.6e6 |
+| As above with the clocked inverter and dl enable at 3 um | schematic, 760a53f wiring | 40.5 | 607 | 6.9e6 | 2.3e8 |
+| The same, drawn (delay_monotonic 1 at ss_cold) | extracted | 45.7 | 636 | 2.6e6 | 2.0e5 |
+| Shared foot from a buffered dl, xsd 1.5 um (commit ac1a2bf) | extracted | 45.4 | 654 | 3.5e6 | 6.8e5 |
+| Keepers 1/0.35 um, reset devices 3 um (commit 0b4e1c2) | extracted | 37.6 | 652 | 9.2e7 | 5.6e9 |
+
+The model bench on ac1a2bf stopped at ss_cold with "a capture at a shorter
+margin than a miss" on the n side (design failures, "Reset finished late with
+a shared foot").
+
 ## Not run yet
 
 CI has not been run on a two-core machine. The crossings of passives against
