@@ -31,10 +31,10 @@ HOLD_CYCLES = 1
 SETTLED = (0.1, 0.9)
 SETUP_GUESS = 150e-12
 SEARCH_WINDOW = 300e-12
-SEARCH_FLOOR = 2e-15
-DELTAS = [2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12]
+SEARCH_FLOOR = 10e-15
+DELTAS = [50e-15, 0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12]
+FIT_NEAREST = 50e-15
 FIT_REACH = 2e-12
-INTERLEAVE = 50e-15
 DEADLINE_SPREAD = 50e-12
 TIMING_OFFSETS = [-24e-3, -10e-3, -5e-3, -2.5e-3, -1.2e-3, -0.6e-3, 0.6e-3, 1.2e-3, 2.5e-3, 5e-3, 10e-3, 24e-3]
 # wire estimate and the routed sequencer's input, as in the top
@@ -248,19 +248,20 @@ def read_settles(path):
 # The settle time is that of dp and dn, the latch's outputs. md is left out
 # because the sequencer reads a timeout whenever dp equals dn, whatever md
 # reads, and md is pulled low as soon as dp or dn is high, so md's slow rise
-# after a miss never changes the outcome. The fit takes the points within
-# FIT_REACH of the capture threshold whose dp or dn entered the band, where the
-# latch starts from a small imbalance and its settle time follows the
-# logarithm. Shifts rather than measured margins place the points, because a
-# shift of the comparator's clock moves the decision by exactly that much,
-# while a margin read off the waveform carries its interpolation error. Within
-# some tens of fs of the threshold the simulator's tolerances decide the side,
-# so captures and misses may interleave there, and those points are left out.
-# On the missed side qp often regenerates high before dp leaves the low band,
-# so that side may show too few points for a law of its own. Its c is then
-# taken equal to the captured side's, which counts its unsettled span as wide.
+# after a miss never changes the outcome. The fit takes the points between
+# FIT_NEAREST and FIT_REACH of the capture threshold whose dp or dn entered the
+# band, where the latch starts from a small imbalance and its settle time
+# follows the logarithm. Closer in, the simulator's tolerances set the
+# smallest imbalance that it resolves: the settle times stop growing and the
+# sides may interleave, which would flatten the fit. Shifts rather than
+# measured margins place the points, because a shift of the comparator's clock
+# moves the decision by exactly that much, while a margin read off the
+# waveform carries its interpolation error. On the missed side qp often
+# regenerates high before dp leaves the low band, so that side may show too
+# few points for a law of its own. Its c is then taken equal to the captured
+# side's, which counts its unsettled span as wide.
 
-def fit_latch(comparisons, threshold, reach=FIT_REACH):
+def fit_latch(comparisons, threshold, nearest=FIT_NEAREST, reach=FIT_REACH):
     """Fit settle = -tau ln|shift - shift0| + c, c apart for each side, to the points near threshold.
 
     For a given shift0 the law is linear in tau and the c, so shift0 is
@@ -268,29 +269,23 @@ def fit_latch(comparisons, threshold, reach=FIT_REACH):
     rest is solved by least squares. Times are in ps inside.
     """
     near = [c for c in comparisons
-            if c.side in ("c", "m") and math.isfinite(c.settle) and abs(c.shift - threshold) <= reach]
-
-    # drop the few fs about the threshold where the simulator's own error lets the sides interleave
-    last_capture = max((c.shift for c in near if c.side == "c"), default=-math.inf)
-    first_miss = min((c.shift for c in near if c.side == "m"), default=math.inf)
-    if last_capture >= first_miss:
-        if last_capture - first_miss > INTERLEAVE:
-            raise bd.MeasureError("latch fit: captures and misses interleave over %.1f fs" % (
-                (last_capture - first_miss) * 1e15))
-        near = [c for c in near if not first_miss <= c.shift <= last_capture]
+            if c.side in ("c", "m") and math.isfinite(c.settle) and nearest <= abs(c.shift - threshold) <= reach]
     low = max((c.shift for c in near if c.side == "c"), default=math.nan) * 1e12
     high = min((c.shift for c in near if c.side == "m"), default=math.nan) * 1e12
     if not (math.isfinite(low) and math.isfinite(high)):
         raise bd.MeasureError("latch fit: no capture or no miss within reach of the threshold")
+    if low >= high:
+        raise bd.MeasureError("latch fit: a capture at a later comparator clock than a miss, %.3f and %.3f ps "
+                              "from the threshold" % (low - threshold * 1e12, high - threshold * 1e12))
 
     # fit the points whose outputs entered the band, each side with a c of its own if it has two
     chosen = [c for c in near if c.settle > 0]
     counts = {side: sum(c.side == side for c in chosen) for side in ("c", "m")}
     sides_fitted = [side for side in ("c", "m") if counts[side] >= 2]
     if not sides_fitted or sum(counts[side] for side in sides_fitted) < 5:
-        raise bd.MeasureError(f"latch fit: {counts['c']} captured and {counts['m']} missed points within "
-                              f"{reach * 1e12:.2f} ps of the threshold entered the band, 5 on sides of at least 2 "
-                              f"are needed")
+        raise bd.MeasureError(f"latch fit: {counts['c']} captured and {counts['m']} missed points between "
+                              f"{nearest * 1e12:.3f} and {reach * 1e12:.2f} ps of the threshold entered the band, "
+                              f"5 on sides of at least 2 are needed")
     chosen = [c for c in chosen if c.side in sides_fitted]
     shifts = np.array([c.shift for c in chosen]) * 1e12
     settles = np.array([c.settle for c in chosen]) * 1e12

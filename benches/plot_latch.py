@@ -60,7 +60,7 @@ def main():
                       color=colour, label=label)
         distance = np.geomspace(unsettled / 10, mtbf.FIT_REACH, 200)
         axes.semilogx(distance, (-fit.tau * np.log(distance) + c) * 1e9, "-", lw=0.8, color=colour)
-    axes.axvspan(1e-18, mtbf.FIT_REACH, color="0.9", alpha=0.5, label="reach of the fit")
+    axes.axvspan(mtbf.FIT_NEAREST, mtbf.FIT_REACH, color="0.9", alpha=0.5, label="reach of the fit")
     axes.axhline(resolve * 1e9, color="0.3", ls="--", lw=0.8,
                  label=f"flip-flops need the decision, {resolve * 1e9:.2f} ns after dl")
     axes.set_xlim(unsettled / 10, 1e-10)

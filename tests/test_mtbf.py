@@ -72,6 +72,7 @@ def test_final_side():
 
 
 NEAR = [10 ** (k / 4) * 1e-15 for k in range(0, 14)]
+FITTED = [d for d in NEAR if mtbf.FIT_NEAREST <= d <= mtbf.FIT_REACH]
 
 
 @pytest.mark.parametrize("c_captured, c_missed", [(-0.6e-9, -0.62e-9), (-0.62e-9, -0.6e-9)])
@@ -81,7 +82,7 @@ def test_fit_recovers_tau_and_both_sides(c_captured, c_missed):
     points = settle_points(30e-12, 13.37e-12, 140e-12, c_captured, c_missed,
                            NEAR + far + [-d for d in NEAR + far])
     fit = mtbf.fit_latch(points, 13.37e-12)
-    assert fit.points == 2 * len([d for d in NEAR if d <= mtbf.FIT_REACH])
+    assert fit.points == 2 * len(FITTED)
     assert fit.tau == pytest.approx(30e-12, rel=1e-3)
     assert fit.shift0 == pytest.approx(13.37e-12, abs=1e-16)
     assert fit.margin0 == pytest.approx(140e-12, abs=1e-15)
@@ -163,14 +164,16 @@ def test_trimmed_code_follows_the_pins_file(tmp_path):
         mtbf.trimmed_code(1.8, garbled)
 
 
-def test_fit_leaves_out_interleaved_sides():
-    print("fitting points whose sides are swapped at 5 fs from the threshold")
+def test_fit_leaves_out_the_points_nearest_the_threshold():
+    print("fitting points whose sides are swapped and whose settle times stop growing within 50 fs")
     points = settle_points(30e-12, 0.0, 140e-12, -0.6e-9, -0.62e-9, NEAR + [-d for d in NEAR])
-    swapped = [p for p in points if abs(p.shift + 5.6e-15) < 1e-16]
-    assert len(swapped) == 1
-    swapped[0].side = "m"
+    for point in points:
+        if abs(point.shift) < mtbf.FIT_NEAREST:
+            point.settle = 0.3e-9
+            point.side = "m" if point.side == "c" else "c"
     fit = mtbf.fit_latch(points, 0.0)
-    assert fit.points == len(points) - 4
+    assert len(FITTED) >= 5
+    assert fit.points == 2 * len(FITTED)
     assert fit.tau == pytest.approx(30e-12, rel=1e-3)
 
 
@@ -192,7 +195,7 @@ def test_fit_mirrors_a_side_whose_outputs_never_entered_the_band():
             point.settle = 0.0
     fit = mtbf.fit_latch(points, 0.0)
     assert fit.sides == "c"
-    assert fit.points == len(NEAR)
+    assert fit.points == len(FITTED)
     assert fit.tau == pytest.approx(45e-12, rel=1e-3)
     assert fit.c_missed == fit.c_captured == pytest.approx(-0.3e-9, abs=1e-13)
     assert fit.aperture() == pytest.approx(2 * math.exp(-0.3e-9 / 45e-12), rel=1e-3)
