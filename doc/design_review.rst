@@ -310,3 +310,9 @@ none, and the test or run that covers it. Items marked open are listed in
        its allotment (row dac_settle_budget), and seq_flow times the routed
        sequencer against the budget (rows logic_setup_slack and
        logic_hold_slack).
+   * - 27
+     - The README and datasheet gave trim codes, a drift claim and a trim-pin
+       rule from runs before the detector's rebuild.
+     - serious
+     - Figures from the CI run of commit 9444ae2, claims narrowed to it.
+     - That CI run.

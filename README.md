@@ -43,62 +43,56 @@ across the top.
 ## Results
 
 The figures below come from `signoff run signoff/ambit.toml`, run by `make
-test` in a clean clone of commit 9dac7fe (CI, `build/signoff/ambit/spec/values.csv`).
+test` in a clean clone of commit 9444ae2 (CI, `build/signoff/ambit/spec/values.csv`).
 The core (comparator, detector and delay line) is the extracted layout, and the
 sampler, the DAC and the kit cells are transistor schematics with estimated
-wire loads. The schematic column is the same design with the core's
-schematic: the trim rows from `signoff sim signoff/ambit.toml trim --schematic
---samples 0` on commit ebef080, which also shows how far the drawn wiring moves
-the delay line, and the converter rows from the runs of commit 89d216b, before
-the core was drawn (`doc/runs.md`). Model rows come from the Python model,
-whose parameters the model bench measures in the same run. The sequencer's
-rows are its RTL in Verilator and Icarus and its routed layout from the kit's
-stock OpenROAD flow. The datasheet (`doc/datasheet.md`) gives the same figures
-for an integrator.
+wire loads. Model rows come from the Python model, whose parameters the model
+bench measures in the same run. The sequencer's rows are its RTL in Verilator
+and Icarus and its routed layout from the kit's stock OpenROAD flow. The
+datasheet (`doc/datasheet.md`) gives the same figures for an integrator.
 
-| Row | Limit | tt | ss_cold | ff_hot | Schematic tt, ss_cold, ff_hot | Status |
-|---|---|---|---|---|---|---|
-| SNDR, 32 coherent conversions at 4.69 MHz, 1.08 V peak | at least 45 dB at tt | 48.4 dB | | | 50.3 dB at tt (with the 0.5 ohm and 2 nH reference) | met |
-| Power from supply and reference, sequencer excluded | at most 300 uW at tt | 184 uW | | | 152 uW at tt (as above) | met |
-| Trimmed boundary, below and above the trip point | 2.3 to 7.0 mV | 3.86, 4.54 | 3.82, 4.79 | 4.31, 5.00 | 3.12, 3.17; 4.62, 4.62; 4.98, 5.22 | met, stretch met |
-| Trim code needed | 2 to 29 | 14 | 19 | 10 | 16, 23, 10 | met |
-| Trim yield, 40 mismatch samples | at least 38 of 40 at ss_cold | | 40 of 40 | | | met |
-| Comparator offset sigma, 40 mismatch samples | at most 8 mV | 4.88 mV | 4.88 mV | 4.76 mV | | met |
-| Largest code error of 10 DC inputs and the first conversion | at most 1 code | 1 | 1 | 1 | 1, 1, 1 | met |
-| Conversions with a late eoc or an invalid code bit | 0 | 0 | 0 | 0 | 0, 0, 0 | met |
-| Band centres that do not read exactly, of 10 | 0 | 2 | 1 | 3 | 0, 0, 0 | open |
-| Middle band half-width in the converter | 2.3 to 7.0 mV | 5.00 mV | 5.00 mV | 6.25 mV | 5.00, 4.38, 4.38 mV | met |
-| Decision hold after the sampling edge | at least 1.0 ns | 5.55 ns | 5.96 ns | 5.42 ns | 5.42, 5.72, 5.32 ns | met |
-| Error of the conversions after 20 us with en low | at most 1 code | 1 | 1 | 1 | 0, 1, 1 | met |
-| Boundary at 0.89 and 0.91 V common mode | 2.3 to 7.0 mV | 4.49, 3.97 | 4.66, 4.13 | 4.89, 4.31 | | met |
-| Largest deadline step | at most 0.4 tau | 0.35 | 0.25 | 0.35 | 0.82, 0.54, 0.96 | met |
-| Sampler Ron spread times the side's capacitance | at most 400 ps | 297 ps | 454 ps | 242 ps | | open |
-| Tracking time constant | at most 4.5 ns | 4.15 ns | 4.87 ns | 3.38 ns | | open |
-| Unit less the top plate's parasitic | at least 0 fF | -1.8 fF | 3.5 fF | -7.4 fF | 1.4, 6.7, -4.0 fF | open |
-| DAC gain error at 90 % of full scale | at most 0.5 LSB8 | 0.02 | 0.32 | 0.43 | 0.28, 0.58, 0.08 | met |
-| Largest gate-to-channel voltage in the sampler | at most 1.95 V | 1.89 V | 1.86 V | 2.02 V | | open |
-| Core devices, extracted | at most 150 | 128 | | | | met |
-| SNDR, 4096 coherent conversions at 5.00 MHz, 1.08 V peak (model) | at least 45 dB, stretch 47 dB | 48.56 dB | 48.48 dB | 48.61 dB | | met, stretch met |
-| Model's boundary against the transistors' at their trimmed code | at most 1 mV | 0.48 mV | 0.45 mV | 0.33 mV | | met |
-| Largest DNL of the model's transfer, end-point | at most 0.5 LSB8 | 0.06 | 0.03 | 0.08 | | met |
-| Sequencer against its clock-level reference (seq_bench) | 0 failures | 0 | | | | met |
-| Sequencer outputs unknown after power-up with en low (seq_reset) | 0 | 0 | | | | met |
-| Sequencer setup slack after routing, slow and fast Liberty corners, 5 % derate (seq_flow) | at least 0 ns | -0.95 ns | | | | open |
-| Sequencer hold slack after routing, as above | at least 0 ns | 0.20 ns | | | | met |
-| Sequencer routing and antenna violations | 0 | 0 | | | | met |
-| Sequencer power at the typical Liberty corner | printed | 593 uW | | | | measured |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| SNDR, 32 coherent conversions at 4.69 MHz, 1.08 V peak | at least 45 dB at tt | 48.8 dB | | | met |
+| Power from supply and reference, sequencer excluded | at most 300 uW at tt | 218 uW | | | met |
+| Trimmed boundary, below and above the trip point | 2.3 to 7.0 mV | 4.75, 4.07 | 5.02, 4.55 | 5.31, 4.78 | met, stretch met |
+| Trim code needed | 2 to 29 | 19 | 22 | 15 | met |
+| Trim yield, 40 mismatch samples | at least 38 of 40 at ss_cold | | 40 of 40 | | met |
+| Comparator offset sigma, 40 mismatch samples | at most 8 mV | 5.64 mV | 5.63 mV | 5.54 mV | met |
+| Largest code error of 10 DC inputs and the first conversion | at most 1 code | 1 | 1 | 1 | met |
+| Conversions with a late eoc or an invalid code bit | 0 | 0 | 0 | 0 | met |
+| Band centres that do not read exactly, of 10 | 0 | 2 | 1 | 3 | open |
+| Middle band half-width in the converter | 2.3 to 7.0 mV | 5.00 mV | 5.00 mV | 6.25 mV | met |
+| Decision hold after the sampling edge | at least 1.0 ns | 5.58 ns | 5.98 ns | 5.47 ns | met |
+| Error of the conversions after 20 us with en low | at most 1 code | 1 | 0 | 1 | met |
+| Boundary at 0.89 and 0.91 V common mode | 2.3 to 7.0 mV | 4.65, 4.13 | 5.03, 4.45 | 5.34, 4.73 | met |
+| Largest deadline step | at most 0.4 tau | 0.31 | 0.24 | 0.37 | met |
+| Decision path MTBF at code 29, DC input on a band edge | at least 10 years | 1.7e27 years | 3.9e8 years | 1.1e33 years | met |
+| Sampler Ron spread times the side's capacitance | at most 400 ps | 297 ps | 454 ps | 242 ps | open |
+| Tracking time constant | at most 4.5 ns | 4.15 ns | 4.87 ns | 3.38 ns | open |
+| Unit less the top plate's parasitic | at least 0 fF | -1.8 fF | 3.5 fF | -7.4 fF | open |
+| DAC gain error at 90 % of full scale | at most 0.5 LSB8 | 0.02 | 0.32 | 0.43 | met |
+| Largest gate-to-channel voltage in the sampler | at most 1.95 V | 1.89 V | 1.86 V | 2.02 V | open |
+| Core devices, extracted | at most 150 | 144 | | | met |
+| SNDR, 4096 coherent conversions at 5.00 MHz, 1.08 V peak (model) | at least 45 dB, stretch 47 dB | 48.53 dB | 48.40 dB | 48.62 dB | met, stretch met |
+| Model's boundary against the transistors' at their trimmed code | at most 1 mV | 0.67 mV | 0.95 mV | 0.68 mV | met |
+| Largest DNL of the model's transfer, end-point | at most 0.5 LSB8 | 0.12 | 0.09 | 0.06 | met |
+| Sequencer against its clock-level reference (seq_bench) | 0 failures | 0 | | | met |
+| Sequencer outputs unknown after power-up with en low (seq_reset) | 0 | 0 | | | met |
+| Sequencer setup slack after routing, slow and fast Liberty corners, 5 % derate (seq_flow) | at least 0 ns | 0.03 ns | | | met |
+| Sequencer hold slack after routing, as above | at least 0 ns | 0.19 ns | | | met |
+| Sequencer routing and antenna violations | 0 | 0 | | | met |
+| Sequencer power at the typical Liberty corner | printed | 617 uW | | | measured |
 
-The schematic core's deadline steps exceed 0.4 tau because its fine string was
-fitted to the drawn delay line, whose wiring lengthens each fine step by about
-a fifth. The row and figure names are those of `signoff/ambit.limits.toml` and
-`signoff/ambit.toml`. The spectrum of that tt run is in `doc/spectrum.png`. `signoff run signoff/core.toml` judges the drawn core
-alone: zero DRC errors in KLayout's and Magic's rules, an LVS match, and its
-device count.
+The row and figure names are those of `signoff/ambit.limits.toml` and
+`signoff/ambit.toml`. The spectrum of that tt run is in `doc/spectrum.png`.
+`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors in
+KLayout's and Magic's rules, an LVS match, and its device count.
 
-A code trimmed once at tt, 1.8 V and 27 C keeps the boundary inside 2.3 to
-7.0 mV over the whole supply and temperature range (`make drift`, from 2.9 mV
-hot at 1.6 V to 6.3 mV cold at 1.95 V). You must trim again after a change of
-supply or temperature only if you need the stretch window of 3.5 to 5.9 mV.
+A code trimmed at 1.8 V and 27 C fails the 2.3 to 7.0 mV window once the
+supply rises to 1.95 V and the die cools to -40 C, so trim again whenever the
+supply or the temperature has moved. The eight vertices of process, supply and
+temperature have not been run on the current core (`make crossings`).
 
 Only `SIGNOFF PASS` from `signoff run` means the design is signed off. Until
 then every row, part and fault that is not met or not built is listed in
@@ -112,7 +106,7 @@ then every row, part and fault that is not met or not built is listed in
 | vref | in | 1.2 V reference. Drive it with at most 0.5 ohm of source resistance and 2 nH of series inductance (a bond wire); the macro carries its own 4 pF of decoupling. |
 | clk | in | 100 MHz clock |
 | en | in | Enable, asynchronous; takes effect at a frame boundary. While en is low the sampling switches are open. The sequencer has no reset pin: hold en low for at least 13 clocks after power-up to bring every output to a known level. |
-| t4 ... t0 | in | Deadline trim code (t4 t3 coarse tap, t2 to t0 fine current), registered at a frame boundary |
+| t4 ... t0 | in | Deadline trim code (t4 t3 coarse tap, t2 to t0 fine current), registered at the rising clk edge at which eoc rises. Change all five pins together and clear of that edge, because a change that straddles it loads a mixed code for the next frame. |
 | code7 ... code0 | out | Output code, valid while eoc is high |
 | eoc | out | End of conversion, one clock in every ten |
 | vdd, vss | supply | 1.6 to 1.95 V |

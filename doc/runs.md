@@ -358,8 +358,8 @@ errors.
 The model bench (`... model --corner ss_cold --samples 0`, then `--corner
 tt,ff_hot -j 2`, about 4 min per corner) found every setup time it searched
 for. model_agreement is 0.67 mV at tt, 0.95 mV at ss_cold and 0.68 mV at
-ff_hot, against 0.48, 0.45 and 0.33 mV in the table of `README.md`, with the
-model's bands wider than the transistors' on both sides at tt and ff_hot and
+ff_hot, against 0.48, 0.45 and 0.33 mV in the CI run of commit 9dac7fe, with
+the model's bands wider than the transistors' on both sides at tt and ff_hot and
 below the trip point at ss_cold. The setup times measured at neighbouring
 codes differ by up to 21 ps at ss_cold (263.7 ps at code 23, 284.4 ps at code
 24). The model's SNDR is 48.5, 48.4 and 48.6 dB.
