@@ -9,8 +9,9 @@ eighth bit, so seven comparisons give eight bits. You supply the clock, the
 reference and a five-bit trim code, and you read an 8-bit code once every ten
 clocks, marked by eoc.
 
-Every figure below names the run that made it and says whether it comes from
-the schematic, the extracted layout of the core or the Python model. The core
+Every figure below comes from the clean-clone CI run of commit 9444ae2 (`make
+test`, which runs `signoff run signoff/ambit.toml`), and says whether it comes
+from the schematic, the extracted layout of the core or the Python model. The core
 (comparator, detector and delay line) is drawn and extracted, while the
 sampler, the DAC and the kit cells are transistor schematics with estimated
 wire loads.
@@ -67,9 +68,9 @@ occurs. A comparison that times out ends the conversion: its bit is 0, every
 later bit and the LSB are 1. Otherwise the LSB is 0.
 
 The drawn core has a systematic input offset in the converter of -3.1 mV at
-tt and ss_cold and -4.4 mV at ff_hot (extracted, adc_dc's offset scan, CI run
-of commit 9444ae2). The benches measure it and remove it before they judge a
-code, so you should calibrate it out in your firmware in the same way.
+tt and ss_cold and -4.4 mV at ff_hot (extracted, adc_dc's offset scan). The
+benches measure it and remove it before they judge a code, so you should
+calibrate it out in your firmware in the same way.
 
 ## Frame timing
 
@@ -92,8 +93,8 @@ MTBF).
 
 The input legs are driven through 1 kohm each in every bench. With that
 source the tracking time constant is 4.15 ns at tt and 4.87 ns at ss_cold
-(schematic sampler, CI run of commit 9444ae2), so a stiffer source leaves you
-more margin in the 30 ns of tracking.
+(schematic sampler), so a stiffer source leaves you more margin in the 30 ns
+of tracking.
 
 ### Enable and trim rules
 
@@ -135,14 +136,12 @@ with 8192 seeded inputs a code.
 | ss_cold (1.6 V, -40 C) | 22 | 5.02, 4.55 mV | 23 | 48.1 % |
 | ff_hot (1.95 V, 85 C) | 15 | 5.31, 4.78 mV | 16 | 48.0 % |
 
-Both are from the clean-clone CI run of commit 9444ae2 (`make test`). The
-transistor columns come from the trim bench, which picks the code whose
+The transistor columns come from the trim bench, which picks the code whose
 band below and above the trip point is nearest 9.375 mV wide in all, and the
 model columns from the model bench, which applies the 50 % rule, so the two
-can differ by one code. Over the 40
-mismatch samples at ss_cold of the same run the trim bench picked codes 20 to
-24, so apply the 50 % rule to each part rather than program a code from the
-table.
+can differ by one code. Over the 40 mismatch samples at ss_cold the trim bench
+picked codes 20 to 24, so apply the 50 % rule to each part rather than program
+a code from the table.
 
 The eight vertices of process (ss, ff), supply (1.6, 1.95 V) and temperature
 (-40, 85 C) have not been run on the current core, so no code range is given
@@ -163,11 +162,9 @@ current core.
 
 ## Characteristics
 
-Figures are from the clean-clone CI run of commit 9444ae2 (`signoff run
-signoff/ambit.toml` by `make test`). Extracted marks benches that hold the
-drawn core, schematic marks the sampler and DAC bench, whose blocks are
-schematics, and model marks the Python model with its parameters measured in
-the same run. CI runs the whole converter's sine at tt alone, so the SNDR and
+Extracted marks benches that hold the drawn core, schematic marks the sampler
+and DAC bench, whose blocks are schematics, and model marks the Python model
+with its parameters measured in the same run. CI runs the whole converter's sine at tt alone, so the SNDR and
 power of the transistors are not given at ss_cold and ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind |
@@ -230,8 +227,7 @@ fits the latch's settling (`doc/latch_settle.png`).
 | MTBF, DC input held on a band edge | 1.7e27 years | 3.9e8 years | 1.1e33 years |
 | MTBF, full-scale sine | 2.5e28 years | 8.7e9 years | 1.3e34 years |
 
-These come from transients of the extracted core in the CI run of commit
-9444ae2 (mtbf bench). The MTBF is exp(t / tau) divided by the rate at which
+These come from transients of the extracted core (mtbf bench). The MTBF is exp(t / tau) divided by the rate at which
 decisions land within the latch's aperture of the capture threshold, where t
 is the time left to resolve. For a DC input held on a band edge, one such
 comparison in every conversion, the decisions spread across the deadline with
@@ -275,11 +271,12 @@ change.
 
 ## Plots and their scripts
 
-The table gives the script that writes each plot and the run that it read.
+The table gives the script that writes each plot and the bench of the CI run of
+commit 9444ae2 that it read.
 
 | Plot | Script | Run |
 |---|---|---|
-| `doc/dnl_inl.png`, `doc/decision_time.png`, `doc/trim_codes.png`, `doc/model_spectrum.png` | `benches/plot_model.py` (`make plots` after `make test`) | model bench of the CI run of commit 9444ae2 |
-| `doc/latch_settle.png` | `benches/plot_latch.py` (`make mtbf`) | mtbf bench at ss_cold of the CI run of commit 9444ae2 |
-| `doc/spectrum.png` | `benches/plot_spectrum.py` (`make`) | adc_sine at tt of the CI run of commit 9444ae2 |
-| `doc/core_layout.png` | `layout/plot_core.py` | `build/layout/core.gds` |
+| `doc/dnl_inl.png`, `doc/decision_time.png`, `doc/trim_codes.png`, `doc/model_spectrum.png` | `benches/plot_model.py` (`make plots` after `make test`) | model bench |
+| `doc/latch_settle.png` | `benches/plot_latch.py` (`make mtbf`) | mtbf bench at ss_cold |
+| `doc/spectrum.png` | `benches/plot_spectrum.py` (`make`) | adc_sine at tt |
+| `doc/core_layout.png` | `layout/plot_core.py` | `build/layout/core.gds` of `make layout` |
