@@ -256,9 +256,12 @@ measurement now takes the middle of such a stretch, refusing anything wider.
 **Idle bench slow.** With adc_dc's 50 ps step cap and interpolated output, the
 idle bench's 20 us of running clock would have written about 1.2 million rows.
 At a 200 ps cap, 2 us of idle took 50 s. The bench now caps its step at 1 ns and
-writes no interpolated output, and still takes about 8 minutes a corner in CI,
-because every clock edge sets the step. It is the largest share of CI time with
-adc_dc.
+writes no interpolated output, and still took about 8 minutes a corner in CI,
+because every clock edge sets the step. With the regenerating detector and on
+an 8-core machine under the full CI load it takes 28 to more than 30 minutes a
+corner (clean-clone CI runs of commits 9444ae2 and 2aac435), so it reaches the
+bench's 30-minute time-out, and adc_dc's longest run takes 27 to 29 minutes.
+No fix is made yet, and `signoff/pending` carries it under finding 13.
 
 **A larger step cap moved the middle band.** With its step capped at 100 ps
 in place of 50 ps, adc_dc at tt ran in 363 s instead of 504 s, but the offset
